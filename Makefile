@@ -1,0 +1,30 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff pending clean
+
+all: test
+
+# Main job: the rectifier at typical, 2.6 V tank peak, 2 mA
+sim:
+	signoff sim signoff/bairect.toml rectifier --corner tt --at tank_peak=2.6 --at load_current=2e-3
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

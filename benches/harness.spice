@@ -1,0 +1,26 @@
+* WHOLE-CIRCUIT HARNESS
+* Coil fixture and leveler, pin current sense, the IP, the rail capacitor, the
+* reference and the bias current. Decks set cpin, a_start, freeze and
+* rail_start, drive node target and hang their load on node rail.
+.include coil.spice
+.include ../cells/bairect.spice
+
+Xcoil tankp tankn amp bairect_coil cpin={cpin}
+Xleveler tankp tankn amp target bairect_leveler start={a_start} freeze={freeze}
+
+* pin current sense
+Vacp tankp ACP 0
+Vacn tankn ACN 0
+
+Xdut ACP ACN VOUT VDDA 0 VREF IBIAS READY bairect
+
+* rail, VDDA tied to it
+Vout VOUT rail 0
+Vvdda rail VDDA 0
+Crail rail 0 2n ic={rail_start}
+
+* reference and bias with their source impedances
+Vrefsource refsource 0 0.9
+Rref refsource VREF 10k
+Ibias 0 IBIAS 1u
+Rbias IBIAS 0 100meg
