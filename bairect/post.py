@@ -1,0 +1,119 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from bairect import measure
+from bairect.measure import MeasurementError
+from bairect.record import RecordError, read_meta, read_record
+
+RISE_LEVEL = 1.71  # V, start-up row
+FINAL_CYCLES = 54
+AVERAGE_WIDTH = 1e-6  # s, load-step filter
+SLOPE_DELAY = 2e-6  # s after onset
+
+
+def window(record, meta, prefix="window"):
+    return measure.cycle_edges(record.time, meta["frequency"], meta[f"{prefix}_start"], meta[f"{prefix}_stop"])
+
+
+# BENCHES
+
+def rectifier(record, meta):
+    time = record.time
+    edges = window(record, meta)
+    vout, acp, acn = record["vout"], record["acp"], record["acn"]
+    return {
+        "rail_offset_mv": measure.rail_offset_mv(time, vout, edges, meta["target_rail"]),
+        "efficiency_pct": measure.efficiency_pct(
+            time, vout, record["iload"], acp, record["iacp"], acn, record["iacn"], edges),
+        "reverse_pct": measure.reverse_pct(
+            time, record["iout"], acp, acn, vout, record["gatep"], record["gaten"], meta["gate_on_drop"], edges),
+        "quiescent_ua": measure.quiescent_ua(time, record["ivdda"], edges),
+        "tank_peak_v": measure.tank_peak_v(time, acp, acn, edges),
+        "rail_max_v": measure.rail_max_v(vout),
+        "well_margin_mv": measure.well_margin_mv(time, record["wellp"], record["welln"], acp, acn, vout, edges),
+        "settle_pct": measure.settle_pct(time, record["amp"], edges),
+    }
+
+
+def startup(record, meta):
+    time, vout = record.time, record["vout"]
+    frequency, onset = meta["frequency"], meta["onset"]
+    final = measure.last_cycles(time, frequency, FINAL_CYCLES)
+    return {
+        "rise_us": measure.rise_us(time, vout, onset, RISE_LEVEL),
+        "final_offset_mv": measure.rail_offset_mv(time, vout, final, meta["target_rail"]),
+        "onset_peak_v": measure.onset_peak_v(record["acp"], record["acn"]),
+        "rail_max_v": measure.rail_max_v(vout),
+        "rail_2us_v": measure.rail_at_v(time, vout, frequency, onset + SLOPE_DELAY),
+        "rail_slope_2us_v_per_us": measure.rail_slope_v_per_us(time, vout, frequency, onset + SLOPE_DELAY),
+    }
+
+
+def loadstep(record, meta):
+    time, vout = record.time, record["vout"]
+    down, up = meta["step_down"], meta["step_up"]
+    if not down < up:
+        raise MeasurementError(f"step_down {down:.6e} s is not before step_up {up:.6e} s")
+    after_down = measure.step_excursions(time, vout, down, up, AVERAGE_WIDTH)
+    after_up = measure.step_excursions(time, vout, up, time[-1], AVERAGE_WIDTH)
+    return {
+        "ring_pct": measure.ring_pct([after_down, after_up]),
+        "droop_mv": measure.droop_mv(after_up[0]),
+    }
+
+
+def mismatch(record, meta):
+    return {"rail_offset_mv": measure.rail_offset_mv(record.time, record["vout"], window(record, meta), meta["target_rail"])}
+
+
+def line(record, meta):
+    low, high = window(record, meta, "line_low"), window(record, meta, "line_high")
+    return {
+        "line_mv_per_v": measure.line_mv_per_v(
+            record.time, record["vout"], low, high, meta["line_low_peak"], meta["line_high_peak"]),
+    }
+
+
+BENCHES = {"rectifier": rectifier, "startup": startup, "loadstep": loadstep, "mismatch": mismatch, "line": line}
+
+
+# COMMAND LINE
+
+def figures(bench, folder):
+    folder = Path(folder)
+    record = read_record(folder / "record.txt")
+    meta = read_meta(folder / "meta.txt")
+    results = {name: float(value) for name, value in BENCHES[bench](record, meta).items()}
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+    return results
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python3 -m bairect.post {{{','.join(BENCHES)}}} [DIR]", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"bairect.post {bench}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    # Nothing is printed unless every figure of the bench was computed.
+    try:
+        results = figures(bench, folder)
+    except (RecordError, MeasurementError) as error:
+        print(f"bairect.post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {round(value, 6) + 0.0:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+# Measurements
+
+Each whole-circuit testbench leaves two files in its run folder: `record.txt`, written by ngspice `wrdata` with `wr_singlescale` and `wr_vecnames`, and `meta.txt`, a list of `key value` lines. After each run the sign-off command calls `python3 -m bairect.post BENCH` from the project root with `SIGNOFF_DIR` set to that folder. The post reads both files, computes the bench's figures and prints them as `name = number`, six decimals each. A folder may also be given as a second argument, which is how we run a post by hand on an old run.
+
+The package is `bairect` and needs only numpy at run time. It is installed with `pip install -e .`, and its tests run with `python3 -m pytest -q tests`.
+
+| Module | Contents |
+|---|---|
+| `bairect.record` | reading and checking `record.txt` and `meta.txt` |
+| `bairect.measure` | the figures, as functions on numpy arrays |
+| `bairect.post` | the command line, one function a testbench |
+
+## Inputs
+
+The record's header names its columns, and `time` comes first. A column named `v(acp)` is read as `acp`, although the decks rename their vectors with `let`. Times must rise strictly. Currents are signed as follows.
+
+| Column | Positive when |
+|---|---|
+| `iacp`, `iacn` | current flows from the tank into the pin |
+| `iout` | current flows out of the VOUT pin into the rail |
+| `iload` | the load draws current from the rail |
+| `ivdda` | current flows into the VDDA pin |
+
+The metadata keys are `frequency`, `window_start` and `window_stop` for every bench, with `target_rail` and `gate_on_drop` where a figure uses them. The start-up bench adds `onset`, the load-step bench `step_down` and `step_up`, and the line bench two windows (`line_low_start`, `line_low_stop`, `line_high_start`, `line_high_stop`) with their tank peaks (`line_low_peak`, `line_high_peak`).
+
+## Cycles and averages
+
+A window is cut into whole periods of 1/`frequency`, counted back from its stop time, so the window's end is exact and its start snaps to a cycle edge. A window that misses a whole number of cycles by more than 1% of a period fails. The 1% covers the six digits that ngspice echoes into `meta.txt`, and a window half a cycle off is still caught.
+
+The simulator's time step varies by two orders of magnitude between the switching edges and the rest of a cycle, so a plain sample mean would weight the edges far too heavily. We therefore treat the record as piecewise linear and integrate it exactly by trapezoids between the cycle edges, which are interpolated into the record. A product such as V(VOUT)·I(load) is formed at the record's points and integrated the same way. Extremes are taken over the record's points plus the interpolated window edges, which is exact for a piecewise-linear trace.
+
+## Figures
+
+| Bench | Figure | Definition |
+|---|---|---|
+| rectifier, mismatch | `rail_offset_mv` | cycle average of VOUT farthest from `target_rail`, signed, in mV |
+| rectifier | `efficiency_pct` | 100 · mean(V(VOUT)·I(load)) / mean(V(ACP)·I(ACP) + V(ACN)·I(ACN)) over the window |
+| rectifier | `reverse_pct` | 100 · reverse charge / forward charge over the window |
+| rectifier | `quiescent_ua` | mean of I(VDDA) over the window, in uA |
+| rectifier | `tank_peak_v` | mean over the window's cycles of each cycle's largest \|V(ACP) − V(ACN)\| |
+| rectifier, startup | `rail_max_v` | largest VOUT in the whole record |
+| rectifier | `well_margin_mv` | least of V(WELLP) − max(V(ACP), V(VOUT)) and V(WELLN) − max(V(ACN), V(VOUT)) in the window, in mV |
+| rectifier | `settle_pct` | 100 · (max − min) / mean of the leveler amplitude over the window |
+| startup | `rise_us` | first time after `onset` at which VOUT reaches 1.71 V, less `onset`, in us |
+| startup | `final_offset_mv` | `rail_offset_mv` over the last 54 cycles of the record |
+| startup | `onset_peak_v` | largest \|V(ACP) − V(ACN)\| in the record |
+| startup | `rail_2us_v` | average of VOUT over the cycle that ends 2 us after `onset` |
+| startup | `rail_slope_2us_v_per_us` | least-squares slope of the 14 cycle averages centred on 2 us after `onset` |
+| loadstep | `ring_pct` | 100 · rebound / first excursion, the larger of the two steps |
+| loadstep | `droop_mv` | first excursion after `step_up`, in mV, positive when the rail falls |
+| line | `line_mv_per_v` | 1000 · (mean VOUT in the high window − mean VOUT in the low window) / (`line_high_peak` − `line_low_peak`) |
+
+The rectifier figures count only when `settle_pct` is 0.5 or less, because the leveler must have settled before the window.
+
+### Reverse charge
+
+Reverse charge is the charge that flows back into the VOUT pin (I(VOUT) below zero, counted positive) while both tank pins are below VOUT and at least one switch gate is still on. A gate counts as on when it is more than `gate_on_drop` below VOUT. Forward charge is the net charge out of the pin over the window plus the reverse charge. Charge that flows back at other times is displacement current of the falling pin and the junctions, and is not counted, because at light load it can reach the size of the whole 3% allowance with no switch conducting.
+
+The condition changes state inside a simulator step, so the crossings of I(VOUT), of each pin through VOUT and of each gate through its on level are added to the time axis first. Each segment then lies wholly inside or outside the condition, and the clipped current is integrated exactly.
+
+### Load steps
+
+The rail is first averaged over a trailing 1 us window. The average removes skip ripple and scales a 200 kHz ring by 0.935 without changing the ratio of its successive extremes. A trailing window also keeps the reference free of anything after the step. For each step the reference is the averaged rail at the step. The first excursion is the largest deviation from it before the next step (the end of the record for the step up), and the rebound is the largest deviation of the opposite sign after it. A step with no opposite deviation has a rebound of zero. The step down must come before the step up.
+
+## Failures
+
+The post prints no figure unless every figure of its bench was computed. Otherwise it prints one line on stderr that names the file, line or quantity, and exits with status 1 (status 2 for a wrong command line). These cases fail:
+
+- a missing or unreadable `record.txt` or `meta.txt`
+- a record whose last line has no newline (cut off while written), a row with the wrong number of values, a value that is not a number or not finite, or times that do not rise
+- a column or metadata key that the bench needs and does not have
+- a window that is not whole cycles, or a record that does not cover a window, the 1 us before a load step, or the cycles around 2 us after onset
+- a rail that never reaches 1.71 V after onset, or is above it already at onset
+- power into the pins, load power, forward charge or VDDA current that is not positive, or a load power above the input power
+- load steps out of order, a step with no excursion, or line windows at the same tank peak
+
+We chose to fail on a swapped current sign rather than print a figure from it. A rectifier takes power in at its pins and delivers it to its load, so a negative input or load power, a load power above the input, or a negative forward charge can only come from a sense source placed the wrong way round. Swapping the sign of one pin alone leaves an input power near zero, which fails one of the same checks.
+
+## Tests
+
+The test inputs are made in the tests from a formula and written in the ngspice format, except one that ngspice itself simulates. `tests/cases/` holds that deck (`resistor.sp`) and three small typed files in the same format (a sample of `wrdata` output, a garbled record and a sample of echoed metadata). The specification asks for four efficiency cases, which are in `tests/test_efficiency.py`.
+
+| Case | Known answer | Tests |
+|---|---|---|
+| resistor of 1 kohm fed by a 2.6 V differential sine on a 1.3 V common mode, uneven time step | 3.38 mW in, 39.94% at 1.35 mW out | `test_resistor_fed_by_sine` |
+| the same resistor simulated by ngspice, with the decks' `wrdata` and `echo` lines | 3.38 mW in, 40.48% at 1.36807 mW out, +12 mV rail | `test_resistor_simulated_by_ngspice` |
+| pin or load currents with swapped signs, both pins or one | error | `test_swapped_current_signs`, `test_swapped_pin_currents_fail` |
+| record cut inside a line, and cut at a line before the window ends | error, exit 1 | `test_truncated_record`, `test_truncated_record_fails`, `test_record_ending_early_fails` |
+| damaged number, NUL bytes, lost exponent letter, simulator message in the data | error naming the line, exit 1 | `test_garbled_record`, `test_garbled_record_fails`, `test_bad_record` |
+| triangle rail sampled 50 times more densely on its rising half | 20 mV exactly (a sample mean reads above 15 mV) | `test_variable_step_does_not_bias_means` |
+| worst cycle +30 mV or −30 mV against a −20 mV or +20 mV cycle, both orders | the signed worst | `test_rail_offset_finds_worst_cycle`, `test_farthest_is_signed_and_order_free` |
+| P well 100 mV low and N well 60 mV low, and the reverse | −100 mV | `test_well_margin_takes_the_worse_well` |
+| 0.3 pC reverse pulse with a gate on, after 10 pC forward | 0.3 pC, 3% | `test_reverse_pulse_reads_its_charge`, `test_reverse_share_of_forward_charge` |
+| 0.5 pC displacement pulse pair with both pins below the rail and the gates off | 0 | `test_displacement_pair_reads_zero` |
+| damped 200 kHz rings of 30% and 15% per half period with a 20 mV skip sawtooth, both orders | 30% | `test_ring_ratio_through_skip_ripple`, `test_loadstep` |
+| the same record with a 10 ns average | more than 10 points off | `test_skip_ripple_spoils_a_short_average` |
+| 10 mV rail drop after the step up, and a rise | 10 mV and −10 mV of droop | `test_droop_of_a_plain_step` |
+| exponential start-up, 3 us time constant to 1.812 V | 8.63 us, +12 mV, closed-form rail and slope at 2 us | `test_rise_time_of_exponential`, `test_startup` |
+| rail 1.795 V then 1.801 V for tank peaks of 2.4 and 4.5 V, both orders | ±2.857 mV/V | `test_line_regulation`, `test_line` |
+| a whole rectifier cycle model through the command line | every rectifier figure | `test_rectifier` |
+| missing column, meta key or file, broken window, steps out of order | error, exit 1 | `tests/test_post.py` |
+
+Apart from the resistor deck, the tests use synthetic records. No post has been run on a record from the transistor-level testbenches yet, so the first sign-off runs are the first check of the column names and current signs that those decks write. The resistor deck does use their sense-source orientation, and it reads a positive input and load power.
