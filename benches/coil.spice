@@ -1,9 +1,10 @@
 * COIL FIXTURE
 * Primary and secondary of 2.0 uH with Q of 30 at 13.56 MHz, coupling 0.4. The
 * secondary capacitor is 68.9 pF less the IP's own differential pin capacitance
-* (cpin), so that the loaded tank stays tuned.
-.subckt bairect_coil ACP ACN AMP params: cpin=3p
-Bsource drive 0 V = V(AMP)*sin(2*pi*13.56e6*time)
+* (cpin), so that the loaded tank stays tuned. The drive's amplitude ramps up
+* over ramp, which keeps a preset rail from seeing the ring-up overshoot.
+.subckt bairect_coil ACP ACN AMP params: cpin=3p ramp=1u
+Bsource drive 0 V = V(AMP)*min(time/ramp, 1)*sin(2*pi*13.56e6*time)
 Rsource drive primary1 50
 Cprimary primary1 primary2 68.9p
 Lprimary primary2 primary3 2.0u
@@ -22,16 +23,22 @@ Rfloatn ACN 0 1g
 
 * LEVELER
 * AMP is the source amplitude in volts and TARGET the wanted tank peak. A peak
-* detector on |V(ACP) - V(ACN)| charges in about 1 ns and decays with decay_tau,
-* and its error is integrated into AMP with time constant tau and a bounded
-* rate. The detector's mean sits half_period/(2*decay_tau) below the peak, so
-* the target is scaled to match. After time freeze the amplitude holds.
-.subckt bairect_leveler ACP ACN AMP TARGET params: start=1 tau=5u rate=0.2e6 freeze=1 decay_tau=5u
+* detector on |V(ACP) - V(ACN)| charges in about 1 ns and decays with
+* decay_tau, so that it follows every half cycle's peak, and a 0.5 us low-pass
+* averages it. An exponential decay over the half period (half_period) leaves
+* the detector's mean at droop times the peak, so the average is divided by
+* droop. Its error is integrated into AMP with time constant tau and a bounded
+* rate. After time freeze the amplitude holds.
+.subckt bairect_leveler ACP ACN AMP TARGET params: start=1 tau=2u rate=0.2e6 freeze=1 decay_tau=0.3u
+.param half_period={0.5/13.56e6}
+.param droop={decay_tau/half_period*(1 - exp(-half_period/decay_tau))}
 Bcharge 0 peak I = 10e-3*max(abs(V(ACP,ACN)) - V(peak), 0)
 Cpeak peak 0 10p
 Rdecay peak 0 {decay_tau/10p}
+Raverage peak average 50k
+Caverage average 0 10p
 
-Bintegrate 0 AMP I = time < freeze ? max(min(V(AMP)*(V(TARGET)*(1 - 36.87n/(2*decay_tau)) - V(peak))/(V(TARGET)*tau), rate), -rate) : 0
+Bintegrate 0 AMP I = time < freeze ? max(min(V(AMP)*(V(TARGET) - V(average)/droop)/(V(TARGET)*tau), rate), -rate) : 0
 Camp AMP 0 1 ic={start}
 Rhold AMP 0 1t
 .ends

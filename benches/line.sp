@@ -4,7 +4,7 @@ Bairect line regulation bench
 * CONDITIONS
 * 1 mA, leveler target stepped from 2.4 V to 4.5 V once the rail has settled.
 .param load_current=1e-3
-.param cpin=3p rail_start=1.8 freeze=1
+.param cpin=3p ramp=1u rail_start=1.8 freeze=1
 .param tank_power={1.8*(load_current + 1e-4)/0.72}
 .param a_start={2.4*(1 + 330*2*tank_power/(2.4*2.4))/2.32}
 

@@ -6,7 +6,7 @@ Bairect load step bench
 * A step up from the settled load at frozen drive would pass the fold of the
 * constant-power curve at 2 mA, so the steps go down first.
 .param tank_peak=2.6 load_current=2e-3
-.param cpin=3p rail_start=1.8 freeze=14u
+.param cpin=3p ramp=1u rail_start=1.8 freeze=14u
 .param tank_power={1.8*(load_current + 1e-4)/0.72}
 .param a_start={tank_peak*(1 + 330*2*tank_power/(tank_peak*tank_peak))/2.32}
 

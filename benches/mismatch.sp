@@ -5,7 +5,7 @@ Bairect mismatch bench
 * Fixed drive for the tank peak at typical, preset rail, no leveler, so the
 * rail moves only with the sample's mismatch.
 .param tank_peak=2.6 load_current=1e-3
-.param cpin=3p rail_start=1.8 freeze=0
+.param cpin=3p ramp=1u rail_start=1.8 freeze=0
 .param tank_power={1.8*(load_current + 1e-4)/0.72}
 .param a_start={tank_peak*(1 + 330*2*tank_power/(tank_peak*tank_peak))/2.32}
 

@@ -3,7 +3,7 @@ Bairect rectifier bench
 
 * CONDITIONS
 .param tank_peak=2.6 load_current=2e-3
-.param cpin=3p rail_start=1.8 freeze=1
+.param cpin=3p ramp=1u rail_start=1.8 freeze=1
 
 * Starting amplitude from a 330 ohm Norton source and an open-circuit gain of
 * 2.32, with the tank loaded by the rail power at 72% efficiency.

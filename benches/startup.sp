@@ -8,7 +8,7 @@ Bairect start-up bench
 * by default). With ready_load set, the resistor is left out and a sink of
 * ready_load is applied when READY rises, as a tag would apply its load.
 .param tank_peak=2.6 load_current=1e-3 ready_load=0
-.param cpin=3p rail_start=1.8 freeze=1
+.param cpin=3p ramp=1u rail_start=1.8 freeze=1
 .param tank_power={1.8*(max(load_current, ready_load) + 1e-4)/0.72}
 .param a_start={tank_peak*(1 + 330*2*tank_power/(tank_peak*tank_peak))/2.32}
 
@@ -35,6 +35,7 @@ echo "drive_v = $&found"
 alterparam a_start = $&found
 alterparam freeze = 0
 alterparam rail_start = 0
+alterparam ramp = 10n
 reset
 tran 0.2n $&stop_time 0 0.5n uic
 

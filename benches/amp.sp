@@ -1,0 +1,83 @@
+Bairect error amplifier: gain, crossover, margin, offset and current
+
+.include ../cells/bairect_pair.spice
+
+* SUPPLY, REFERENCE AND BIAS
+Vsupply VDDA 0 {vdd}
+Vamp VDDA ampsupply 0
+Vreference reference 0 0.9
+Rreference reference VREF 10k
+Vbias biassource 0 100
+Rbias biassource IBIAS 100meg
+Vbiassense VDDA biassupply 0
+Xbias IBIAS biassupply 0 NB ICP ICN bairect_bias
+Vcomparatorp ICP 0 0.7
+Vcomparatorn ICN 0 0.7
+
+* FEEDBACK INPUT
+* The tap is driven through the divider's own source resistance.
+Vfeedback feedback 0 dc 0.9 ac 1
+Rfeedback feedback FB 225k
+
+* AMPLIFIER UNDER TEST
+Xpair PD1 PD2 FB VREF PTAIL 0 bairect_pair
+Xamp ampsupply 0 PD1 PD2 PTAIL VCTL 0 ampsupply NB 0 VREF bairect_amp
+
+* LOAD: VCTL INPUTS OF TWO COMPARATORS
+Cload VCTL 0 0.2p
+Xgate 0 VCTL 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+save v(VCTL) v(FB) i(Vamp) i(Vbiassense) i(Vcomparatorp) i(Vcomparatorn)
+
+* OFFSET: THE TAP THAT PUTS VCTL MID-RANGE
+dc Vfeedback 0.894 0.906 20u
+meas dc amp_trip find v(FB) when v(VCTL)=0.85
+let offset_mv = (amp_trip - 0.9) * 1000
+echo "offset_mv = $&offset_mv"
+
+* OPEN-LOOP RESPONSE AT THAT POINT
+alter Vfeedback dc = $&amp_trip
+ac dec 40 1 100meg
+let gain = db(v(VCTL))
+let phase = 180 / pi * cph(v(VCTL))
+meas ac amp_dc_gain find gain at=1
+meas ac amp_ugf when gain=0 fall=1
+meas ac amp_phase find phase at=amp_ugf
+meas ac amp_zero when phase=-45 rise=1
+meas ac amp_high find gain at=1meg
+let gain_db = amp_dc_gain
+let ugf_mhz = amp_ugf / 1e6
+let pm_deg = 180 + amp_phase
+let zero_khz = amp_zero / 1e3
+let kp_db = amp_high
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+echo "zero_khz = $&zero_khz"
+echo "kp_db = $&kp_db"
+
+* SUPPLY CURRENT FROM A TRANSIENT
+tran 10n 20u
+meas tran amp_current avg i(Vamp) from=10u to=20u
+meas tran bias_total avg i(Vbiassense) from=10u to=20u
+meas tran bias_icp avg i(Vcomparatorp) from=10u to=20u
+meas tran bias_icn avg i(Vcomparatorn) from=10u to=20u
+let iq_ua = amp_current * 1e6
+let icp_ua = bias_icp * 1e6
+let icn_ua = bias_icn * 1e6
+let bias_own_ua = (bias_total - bias_icp - bias_icn) * 1e6
+echo "iq_ua = $&iq_ua"
+echo "icp_ua = $&icp_ua"
+echo "icn_ua = $&icn_ua"
+echo "bias_own_ua = $&bias_own_ua"
+
+* CLAMP LEVELS
+dc Vfeedback 0.84 0.96 0.01
+meas dc amp_lower find v(VCTL) at=0.85
+meas dc amp_upper find v(VCTL) at=0.95
+echo "lower_clamp_v = $&amp_lower"
+echo "upper_clamp_v = $&amp_upper"
+.endc
+.end

@@ -1,0 +1,24 @@
+.subckt bairect ACP ACN VOUT VDDA GND VREF IBIAS READY
+Xcore ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL bairect_core
+Xamp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF bairect_amp
+Xskip VDDA GND FB VREF SKIP NB ACTIVE bairect_skip
+Xstartup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB bairect_startup
+Xdivider VDDA FB GND bairect_divider
+Xbias IBIAS VDDA GND NB ICP ICN bairect_bias
+
+* WIRE LOADS
+* Estimated routes at 0.2 fF/um between the drawn core and the control blocks.
+Cvctl VCTL GND 40f ; 200 um to both comparators
+Cskip SKIP GND 40f ; 200 um to both comparators
+Cactive ACTIVE GND 60f ; 300 um to comparators, amplifier, skip
+Cfb FB GND 20f ; 100 um divider to pair and skip
+Cvref VREF GND 30f ; 150 um pin to pair, skip, amplifier, detector
+Cicp ICP GND 20f ; 100 um bias to comparator P
+Cicn ICN GND 20f ; 100 um bias to comparator N
+Cpd1 PD1 GND 10f ; 50 um pair to amplifier load
+Cpd2 PD2 GND 10f ; 50 um pair to amplifier load
+Cptail PTAIL GND 10f ; 50 um pair to tail
+Cnb NB GND 40f ; 200 um bias line
+Csoft SOFT GND 10f ; 50 um detector to amplifier
+Cready READY GND 20f ; 100 um to the pin
+.ends

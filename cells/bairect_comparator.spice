@@ -1,0 +1,171 @@
+.subckt bairect_comparator AC AX VOUT VDDA GND GATE WELL TIE VCTL SKIP ACTIVE IB
+* BIAS
+* bias diode, 10 uA input
+Xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2.5 uA reference branch
+Xrefsink ONBIAS IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2.5 uA turn-on sink
+Xonsink SENSEON IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 uA hysteresis, which also releases the well tie soon after the pin falls
+Xonboost SENSEON IB BOOST GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switch only
+Xboostenable BOOST ENGAGE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 17.5 uA, sets the minimum threshold
+Xoffsink SENSEOFF IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* VCTL range up to about 270 mV
+Xctlsink SENSEOFF VCTL SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch only
+Xoffenable SINKOFF ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMMON-GATE FRONT END
+* The turn-on device is biased from a tap 115 mV below the reference gate, which
+* sets the turn-on anticipation.
+* 46 kohm, 115 mV tap
+Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_xhigh_po_0p35 L=7
+* 130 fF against pin coupling
+Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* matched unit
+Xref GATEBIAS GATEBIAS VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one unit, low drain capacitance
+Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eight units for gm at 20 uA
+Xsenseoff SENSEOFF GATEBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+
+* LEVEL SHIFT TO VDDA
+* trip point below 1 V
+Xbelowp BELOW SENSEON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trip point below 1 V
+Xbelown BELOW SENSEON GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reads the gate, 5 V for the gate swing
+Xonsensep ONSENSE GATE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reads the gate, 5 V for the gate swing
+Xonsensen ONSENSE GATE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ENGAGE
+* ENGAGE is the pin above the turn-on level, or the switch already on. Holding it
+* through conduction keeps the turn-on detector's hysteresis from cutting a pulse.
+* minimum logic
+Xonsenseinvp ONSENSEB ONSENSE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xonsenseinvn ONSENSEB ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum logic
+Xengagep1 ENGAGE BELOW VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xengagep2 ENGAGE ONSENSEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xengagen1 ENGAGE BELOW ENGAGEMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xengagen2 ENGAGEMID ONSENSEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TURN-OFF CURRENT COMPARATOR
+* The excess of the turn-off device over its sinks runs into a diode and is
+* mirrored against a 10 uA load, so STOP rises as soon as the excess falls
+* below 2.5 uA. The node never swings to the pin, which keeps the delay short.
+* diode for the excess current
+Xoffclamp SENSEOFF SENSEOFF CLAMPSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch only
+Xclampenable CLAMPSRC ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4:1 against the clamp
+Xoffmirror STOP SENSEOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA from the reference gate
+Xoffload STOP GATEBIAS LOADSRC VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switch only
+Xloadenable LOADSRC ONSENSEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* HALF-CYCLE LATCH
+* DONE is set by a stop request while the switch is on, or by SKIP before
+* turn-on, and cleared while the opposite pin is high.
+* overrides the keeper
+Xsetstop DONEB STOP SETMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overrides the keeper
+Xsetonsense SETMID ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum logic
+Xsetskip DONEB SKIP SKIPMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xsetidle SKIPMID ONB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 V gate on the opposite pin
+Xrearm DONE AX GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak keeper pair, L = 1 um so set and reset win
+Xdonep DONE DONEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdonen DONE DONEB GND GND sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdonebp DONEB DONE VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdonebn DONEB DONE GND GND sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TURN-ON GATE
+* ONB is low while engaged, armed and active.
+* minimum logic
+Xonbp1 ONB ENGAGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xonbp2 ONB DONEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xonbp3 ONB ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stacked three high
+Xonbn1 ONB ENGAGE ONMID1 GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stacked three high
+Xonbn2 ONMID1 DONEB ONMID2 GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stacked three high
+Xonbn3 ONMID2 ACTIVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PREDRIVER
+* taper of 4
+Xpre1p ON1 ONB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* taper of 4
+Xpre1n ON1 ONB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* taper of 4
+Xpre2p ON2 ON1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+* taper of 4
+Xpre2n ON2 ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drives 0.5 pF of driver gates
+Xpre3p DRIVE ON2 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=6 ad=6.96 as=9.28 pd=51.5 ps=68.6
+* drives 0.5 pF of driver gates
+Xpre3n DRIVE ON2 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=3 ad=3.48 as=4.64 pd=26.8 ps=36.6
+
+* GATE DRIVER
+* The pull-up runs from the well, so the gate can hold the switch off above
+* the rail. Its series device is off in passive mode.
+* 300 um, turn-off charge in about 1 ns
+Xpullup1 GATE DRIVE PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpullup2 GATE DRIVE PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpullup3 GATE DRIVE PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+* 300 um, in series with the pull-up
+Xpassoff1 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpassoff2 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpassoff3 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+* gate to 0 V in under 0.5 ns
+Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=50 nf=2 ad=7.25 as=14.5 pd=51.2 ps=102.4
+
+* PASSIVE MODE
+* PASSIVE follows the well unless ACTIVE is high, so the gate tie needs no
+* supply from VDDA.
+* weak, loses to the NMOS
+Xpassivep PASSIVE ACTIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* overrides the weak PMOS
+Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum 5 V
+Xpassivebp PASSIVEB PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum 5 V
+Xpassivebn PASSIVEB PASSIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the gate against pin coupling
+Xtien GATE PASSIVE VOUT GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* holds the gate against pin coupling
+Xtiep GATE PASSIVEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WELL TIE DRIVE
+* TIE is low while engaged in active mode, whatever the latch holds.
+* minimum logic
+Xtiea1 TIEA ENGAGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xtiea2 TIEA ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xtiean1 TIEA ENGAGE TIEMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xtiean2 TIEMID ACTIVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* taper of 4
+Xtiebp TIEB TIEA VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* taper of 4
+Xtiebn TIEB TIEA GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives 0.45 pF of tie gate
+Xtiep1 TIE TIEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+* drives 0.45 pF of tie gate
+Xtien1 TIE TIEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+.ends

@@ -1,0 +1,19 @@
+.subckt bairect_core ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL
+* POWER STAGE
+xswitchp ACP VOUT GATEP WELLP bairect_pswitch
+xswitchn ACN VOUT GATEN WELLN bairect_pswitch
+xclamp ACP ACN GND bairect_nswitch
+
+* WELLS
+* The selectors and the comparators sense the rail on VDDA, so that only the
+* switch drains carry current into VOUT.
+xbulkp ACP VDDA WELLP TIEP bairect_bulk
+xbulkn ACN VDDA WELLN TIEN bairect_bulk
+
+* COMPARATORS
+xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP VCTL SKIP ACTIVE ICP bairect_comparator
+xcomparatorn ACN ACP VDDA VDDA GND GATEN WELLN TIEN VCTL SKIP ACTIVE ICN bairect_comparator
+
+* AMPLIFIER INPUT PAIR
+xpair PD1 PD2 FB VREF PTAIL GND bairect_pair
+.ends

@@ -1,0 +1,68 @@
+.subckt bairect_startup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB
+
+* RAIL DIVIDER
+* Units of 60 kohm (8.13 um). Taps at 21/30 of VDDA (ACTIVE rises at
+* 1.29 V) and, once the top three units are shorted, 21/27 (falls at
+* 1.16 V) and 14/27 (READY at 1.736 V, the middle of its window).
+Xstring1 GND readytap GND sky130_fd_pr__res_xhigh_po w=0.35 l=116.5 ; 14.3 units, trimmed for the shorting device and pair
+Xstring2 readytap activetap GND sky130_fd_pr__res_xhigh_po w=0.35 l=56.9 ; 7 units
+Xstring3 activetap shortable GND sky130_fd_pr__res_xhigh_po w=0.35 l=48.8 ; 6 units
+Xstring4 shortable VDDA GND sky130_fd_pr__res_xhigh_po w=0.35 l=24.4 ; 3 units, shorted while active
+Xshort shortable PASSIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* HANDOVER COMPARATOR
+* A resistor load, not a PMOS mirror, so the decision node sits at VDDA
+* whatever the supply: below about 1 V a mirror collapses, its output falls
+* and the driver would turn on. The VREF side drains to VDDA, which keeps the
+* tail at VREF less one gate voltage while the tap is low.
+Xactivea activea activetap activetail GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xactiveb VDDA VREF activetail GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xactivetail activetail NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half unit, 0.5 uA
+Xactiveload VDDA activea GND sky130_fd_pr__res_xhigh_po w=0.35 l=406 ; 3 Mohm, 1.5 V at full tail
+Xactivedriver activeabove activea VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; short for a low threshold at ss_cold
+Xactivesink activeabove NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+Xpassivep PASSIVE activeabove VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpassiven PASSIVE activeabove GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xactivep ACTIVE PASSIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xactiven ACTIVE PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RAIL-GOOD COMPARATOR
+* A mirror load and a driver at the load's current density, so the trip
+* sits at balance at every corner. READY needs DONE as well, which is low
+* while passive, so a collapsed mirror at low supply does no harm.
+Xgooda gooda readytap goodtail GND sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 um2 for offset
+Xgoodb goodb VREF goodtail GND sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgoodtail goodtail NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+Xgoodloada gooda goodb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgoodloadb goodb goodb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreadydriver railgood gooda VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; two loads at the tail current
+Xreadysink railgood NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+
+* SOFT-START TIMER
+* The timer capacitor is held at VDDA while passive and discharged by about
+* 0.12 uA once ACTIVE rises. The inverter after it is long to limit its
+* crossover current on the slow edge.
+Xprecharge timer ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdischarge timer NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eighth unit
+Xtimer timer GND sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; about 1.4 pF
+Xdonep DONE timer VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdonen DONE timer GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SOFT WHILE ACTIVE AND NOT DONE
+Xsoftpa softmid PASSIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsoftpb SOFT DONE softmid VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsoftna SOFT PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsoftnb SOFT DONE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* READY LATCH
+* READY is set by DONE with the rail good and then holds until ACTIVE falls,
+* which also clears DONE.
+Xlatchpa readyb DONE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchpb readyb railgood latchmid VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchpc latchmid READY VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchna readyb DONE latchlow GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchnb latchlow railgood GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatchnc latchlow READY GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreadyp READY readyb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreadyn READY readyb GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

@@ -1,0 +1,20 @@
+# Turn-off delay of the common-gate detector
+
+The first turn-off detector fed its sense node (the drain of the 5 V sense device) straight into a 5 V inverter. In a ramp test with the drop falling at 6 mV/ns through the minimum threshold, the gate reached 1 V about 6.5 ns after the crossing at tt (scratch delay deck of one comparator with its switch and bulk cell, schematic, 0.05 ns steps). Of that, 5.3 ns was the sense node and 0.8 ns the driver.
+
+## Cause
+
+- Near its trip point the sense device runs in weak inversion, where its current changes e-fold per about 36 mV. At 6 mV/ns that is only about 17% of the bias current per nanosecond, so the current deficit that discharges the sense node builds up slowly whatever the bias.
+- While the switch conducts, the sense node sits near the pin, about 1 V above the inverter's trip point, so the slowly growing deficit also has a large swing to cover.
+
+Doubling the sense device and its sinks did not help (7.7 ns), since the node capacitance grew with the current.
+
+## Fix so far
+
+The sense node now runs into a diode and a 4:1 mirror against a 10 uA load, so its swing is a fraction of a volt and STOP is a current comparison. The scratch deck gives 4.5 ns at tt and 4.8 ns at ss, and the comparator bench reads 3.4 ns at tt and 1.3 ns at ss_cold with its coarser 0.2 ns steps. The 1.5 ns target is not met.
+
+## Next steps
+
+- More current in the decision node while the switch conducts, drawn from the pin rather than VDDA.
+- Regeneration from STOP into the sink, so that the decision completes once started.
+- A minimum threshold that offsets what remains, set at ss_cold where reverse conduction is the risk.
