@@ -183,8 +183,13 @@ def settle_pct(time, amp, edges):
 
 # START-UP
 
+# A uic run stores its first point a few ps after zero, so onset may precede
+# the record by up to START_GAP.
+START_GAP = 1e-9
+
+
 def rise_us(time, vout, onset, level):
-    check_span(time, onset, onset)
+    check_span(time, onset + START_GAP, onset)
     grid = window_times(time, onset, time[-1])
     rail = np.interp(grid, time, vout)
     if rail[0] >= level:

@@ -15,13 +15,20 @@ Vcomparatorp ICP 0 0.7
 Vcomparatorn ICN 0 0.7
 
 * FEEDBACK INPUT
-* The tap is driven through the divider's own source resistance.
+* The tap is driven through the divider's own source resistance. The step
+* source is idle until 30 us, so only the last transient sees it.
 Vfeedback feedback 0 dc 0.9 ac 1
-Rfeedback feedback FB 225k
+Vstep stepped feedback pwl(0 0 30u 0 30.01u -0.05 50u -0.05 50.01u 0.05 70u 0.05)
+Rfeedback stepped FB 225k
 
 * AMPLIFIER UNDER TEST
 Xpair PD1 PD2 FB VREF PTAIL 0 bairect_pair
-Xamp ampsupply 0 PD1 PD2 PTAIL VCTL 0 ampsupply NB 0 VREF bairect_amp
+Xamp ampsupply 0 PD1 PD2 PTAIL VCTL SKIP ampsupply NB 0 VREF bairect_amp
+
+* SKIP
+* Held low until the last transient, which sets its pulses by alter.
+Vskipsource skipdrive 0 pwl(0 0 1 0)
+Rskip skipdrive SKIP 1k
 
 * LOAD: VCTL INPUTS OF TWO COMPARATORS
 Cload VCTL 0 0.2p
@@ -29,7 +36,7 @@ Xgate 0 VCTL 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 .control
 set num_threads=1
-save v(VCTL) v(FB) i(Vamp) i(Vbiassense) i(Vcomparatorp) i(Vcomparatorn)
+save v(VCTL) v(FB) v(VDDA) i(Vamp) i(Vbiassense) i(Vcomparatorp) i(Vcomparatorn)
 
 * OFFSET: THE TAP THAT PUTS VCTL MID-RANGE
 dc Vfeedback 0.894 0.906 20u
@@ -79,5 +86,41 @@ meas dc amp_lower find v(VCTL) at=0.85
 meas dc amp_upper find v(VCTL) at=0.95
 echo "lower_clamp_v = $&amp_lower"
 echo "upper_clamp_v = $&amp_upper"
+
+* LARGE-SIGNAL STEPS OF 50 MV FROM MID-RANGE
+tran 20n 70u
+meas tran amp_start find v(VCTL) at=29.9u
+let down_target = amp_start - 0.3
+meas tran amp_down when v(VCTL)=$&down_target fall=1 from=30u
+meas tran amp_bottom find v(VCTL) at=49.9u
+let up_target = amp_bottom + 0.3
+meas tran amp_up when v(VCTL)=$&up_target rise=1 from=50u
+meas tran amp_peak max i(Vamp) from=30u to=70u
+let down_us = (amp_down - 30.01u) * 1e6
+let up_us = (amp_up - 50.01u) * 1e6
+let peak_ua = amp_peak * 1e6
+echo "down_us = $&down_us"
+echo "up_us = $&up_us"
+echo "peak_ua = $&peak_ua"
+
+* SKIP HOLD: ONE SKIPPED HALF CYCLE, THEN 1 US OF SKIPPING
+meas tran amp_rail find v(VDDA) at=1u
+alter @Vskipsource[pwl] = [ 0 0 10u 0 10.001u $&amp_rail 10.038u $&amp_rail 10.039u 0 15u 0 15.001u $&amp_rail 16u $&amp_rail 16.001u 0 ]
+tran 10n 17u
+meas tran skip_before find v(VCTL) at=9.99u
+meas tran skip_high max v(VCTL) from=10u to=10.5u
+meas tran skip_low min v(VCTL) from=10u to=10.5u
+meas tran skip_after find v(VCTL) at=10.5u
+meas tran skip_hold_start find v(VCTL) at=15u
+meas tran skip_hold_end find v(VCTL) at=16u
+meas tran skip_released find v(VCTL) at=16.5u
+let skip_kick_mv = max(abs(skip_high - skip_before), abs(skip_low - skip_before)) * 1000
+let skip_step_mv = (skip_after - skip_before) * 1000
+let skip_hold_v_per_us = skip_hold_end - skip_hold_start
+let skip_release_mv = (skip_released - skip_hold_end) * 1000
+echo "skip_kick_mv = $&skip_kick_mv"
+echo "skip_step_mv = $&skip_step_mv"
+echo "skip_hold_v_per_us = $&skip_hold_v_per_us"
+echo "skip_release_mv = $&skip_release_mv"
 .endc
 .end

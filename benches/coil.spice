@@ -24,18 +24,18 @@ Rfloatn ACN 0 1g
 * LEVELER
 * AMP is the source amplitude in volts and TARGET the wanted tank peak. A peak
 * detector on |V(ACP) - V(ACN)| charges in about 1 ns and decays with
-* decay_tau, so that it follows every half cycle's peak, and a 0.5 us low-pass
+* decay_tau, so that it follows every half cycle's peak, and a 1 us low-pass
 * averages it. An exponential decay over the half period (half_period) leaves
 * the detector's mean at droop times the peak, so the average is divided by
 * droop. Its error is integrated into AMP with time constant tau and a bounded
 * rate. After time freeze the amplitude holds.
-.subckt bairect_leveler ACP ACN AMP TARGET params: start=1 tau=2u rate=0.2e6 freeze=1 decay_tau=0.3u
+.subckt bairect_leveler ACP ACN AMP TARGET params: start=1 tau=4u rate=0.2e6 freeze=1 decay_tau=0.3u
 .param half_period={0.5/13.56e6}
 .param droop={decay_tau/half_period*(1 - exp(-half_period/decay_tau))}
 Bcharge 0 peak I = 10e-3*max(abs(V(ACP,ACN)) - V(peak), 0)
 Cpeak peak 0 10p
 Rdecay peak 0 {decay_tau/10p}
-Raverage peak average 50k
+Raverage peak average 100k
 Caverage average 0 10p
 
 Bintegrate 0 AMP I = time < freeze ? max(min(V(AMP)*(V(TARGET) - V(average)/droop)/(V(TARGET)*tau), rate), -rate) : 0

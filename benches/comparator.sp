@@ -1,10 +1,10 @@
 Bairect power stage and comparators on the coil fixture
 .include coil.spice
 
-.param drive=2.0 peak_drive=3.6 step=0.5u
+.param drive=2.0 peak_drive=3.6 settle=0.45u step=0.2u
 
 * TANK
-xcoil COILP COILN AMP bairect_coil cpin=3p
+xcoil COILP COILN AMP bairect_coil cpin=3p ramp=0.2u
 Vamp AMP 0 {drive}
 Vpinp COILP ACP 0
 Vpinn COILN ACN 0
@@ -22,12 +22,11 @@ Bhold RAIL 0 I = (V(RAIL) - vdd)/10
 Vdda RAIL VDDA 0
 
 * CONTROLS
-* VCTL holds 0 for three steps while the tank rings up, then climbs a step
-* every {step}.
+* VCTL holds 0 while the tank rings up, then climbs a step every {step}.
 Ibiasp VDDA ICP 10u
 Ibiasn VDDA ICN 10u
-Vctl vctl_source 0 PWL(0 0 {3*step} 0 {3*step+1n} 0.6 {4*step} 0.6 {4*step+1n} 0.8 {5*step} 0.8 {5*step+1n} 1.0
-+ {6*step} 1.0 {6*step+1n} 1.2 {7*step} 1.2 {7*step+1n} 1.4 {8*step} 1.4 {8*step+1n} 1.8)
+Vctl vctl_source 0 PWL(0 0 {settle} 0 {settle+1n} 1.0 {settle+step} 1.0 {settle+step+1n} 1.4
++ {settle+2*step} 1.4 {settle+2*step+1n} 1.8)
 Rctl vctl_source VCTL 10k
 Vskip skip_source 0 0
 Rskip skip_source SKIP 10k
@@ -45,20 +44,22 @@ Vref vref_source 0 0.9
 Rref vref_source VREF 10k
 
 * TURN-OFF DELAY TEST
+* The ramps start 330 ns into the run, once the bias of the test comparators
+* has settled from the uic start, which takes longest at ss_cold.
 * Two comparators with their own switch see the drop fall through the minimum
-* turn-off threshold, one at 6 mV/ns and one at 0.3 mV/ns. The slow one gives
-* the threshold, the fast one the delay.
+* turn-off threshold, one at 6 mV/ns and one at 1 mV/ns. The slow one gives
+* the threshold (within about 2 mV), the fast one the delay.
 Vtestrail TESTRAIL 0 {vdd}
 Vtestax testax_source 0 PWL(0 3 20n 3 21n 0)
 Rtestax testax_source TESTAX 1k
 Itestbias TESTRAIL TESTIB 10u
-Vtestfast testfast_source 0 PWL(0 1.0 30n 1.0 40n {vdd+0.3} 60n {vdd+0.3} {60n+0.4/6e6} {vdd-0.1})
+Vtestfast testfast_source 0 PWL(0 1.0 330n 1.0 340n {vdd+0.3} 360n {vdd+0.3} {360n+0.4/6e6} {vdd-0.1})
 Rtestfast testfast_source FASTAC 1
 xfastcomparator FASTAC TESTAX TESTRAIL TESTRAIL 0 FASTGATE FASTWELL FASTTIE 0 0 TESTRAIL TESTIB bairect_comparator
 xfastswitch FASTAC TESTRAIL FASTGATE FASTWELL bairect_pswitch
 xfastbulk FASTAC TESTRAIL FASTWELL FASTTIE bairect_bulk
 Itestbias2 TESTRAIL TESTIB2 10u
-Vtestslow testslow_source 0 PWL(0 1.0 30n 1.0 40n {vdd+0.3} 60n {vdd+0.3} 80n {vdd+0.2} {80n+0.3/0.3e6} {vdd-0.1})
+Vtestslow testslow_source 0 PWL(0 1.0 330n 1.0 340n {vdd+0.3} 360n {vdd+0.3} 370n {vdd+0.15} {370n+0.25/1e6} {vdd-0.1})
 Rtestslow testslow_source SLOWAC 1
 xslowcomparator SLOWAC TESTAX TESTRAIL TESTRAIL 0 SLOWGATE SLOWWELL SLOWTIE 0 0 TESTRAIL TESTIB2 bairect_comparator
 xslowswitch SLOWAC TESTRAIL SLOWGATE SLOWWELL bairect_pswitch
@@ -66,74 +67,83 @@ xslowbulk SLOWAC TESTRAIL SLOWWELL SLOWTIE bairect_bulk
 
 .control
 set num_threads=1
-save i(Vrail) i(Vdda) v(ACP) v(ACN) v(VOUT) v(xcore.GATEP) v(xcore.GATEN) v(xcore.WELLP) v(xcore.WELLN) v(VCTL) v(FASTAC) v(FASTGATE) v(SLOWAC) v(SLOWGATE) v(TESTRAIL)
+save i(Vrail) i(Vdda) v(ACP) v(ACN) v(VOUT) v(xcore.GATEP) v(xcore.GATEN) v(VCTL) v(FASTAC) v(FASTGATE) v(SLOWAC) v(SLOWGATE) v(TESTRAIL)
 let period = 73.746n
+let settle_time = 0.45u
+let step_time = 0.2u
 let peak_drive_value = 3.6
 
 * CONDUCTION-TIME MAP
-tran 0.2n 4.5u uic
-meas tran slow_off when v(SLOWGATE)=1.0 rise=1
-meas tran fast_off when v(FASTGATE)=1.0 rise=1
-meas tran threshold_v find v(SLOWAC) at=slow_off
-meas tran rail_v find v(TESTRAIL) at=10n
-let tcross = 60n + (rail_v + 0.3 - threshold_v)/6e6
-let delay = (fast_off - tcross) * 1e9
-let threshold_mv = (threshold_v - rail_v) * 1e3
-echo "turnoff_threshold_mv = $&threshold_mv"
-echo "turnoff_delay_ns = $&delay"
+tran 0.2n 1.05u 0 1n uic
+let drop = v(ACP) - v(VOUT)
 
 * Reverse charge flows out of the rail while both pins are below it and a
 * gate is still low (below 1 V).
-let drop = v(ACP) - v(VOUT)
 let lowp = (v(VOUT) - v(ACP) + abs(v(VOUT) - v(ACP))) / (2 * abs(v(VOUT) - v(ACP)) + 1e-9)
 let lown = (v(VOUT) - v(ACN) + abs(v(VOUT) - v(ACN))) / (2 * abs(v(VOUT) - v(ACN)) + 1e-9)
 let onp = (1 - v(xcore.GATEP) + abs(1 - v(xcore.GATEP))) / (2 * abs(1 - v(xcore.GATEP)) + 1e-9)
 let onn = (1 - v(xcore.GATEN) + abs(1 - v(xcore.GATEN))) / (2 * abs(1 - v(xcore.GATEN)) + 1e-9)
 let reverse = (i(Vrail) - abs(i(Vrail))) / 2 * lowp * lown * (onp + onn - onp * onn)
-let index = 1
-while index < 8
-  let tend = (index + 2) * 0.5u
-  let tbegin = tend - 4 * period
+let index = 0
+while index < 4
+  let tend = settle_time + index * step_time
+  let tbegin = tend - 2 * period
   meas tran q_$&index integ i(Vrail) from=$&tbegin to=$&tend
   meas tran r_$&index integ reverse from=$&tbegin to=$&tend
   meas tran pk_$&index max v(ACP) from=$&tbegin to=$&tend
-  meas tran ov_$&index max drop from=$&tbegin to=$&tend
   meas tran vc_$&index avg v(VCTL) from=$&tbegin to=$&tend
   meas tran idd_$&index avg i(Vdda) from=$&tbegin to=$&tend
-  let charge = q_$&index / 8 * 1e12
-  let reverse_charge = -r_$&index / 8 * 1e12
+  meas tran close_$&index when v(xcore.GATEP)=0.9 fall=1 from=$&tbegin to=$&tend
+  meas tran cd_$&index find drop at=close_$&index
+  let charge = q_$&index / 4 * 1e12
+  let reverse_charge = -r_$&index / 4 * 1e12
   let quiescent = idd_$&index * 1e6
   let control = vc_$&index
   let tankpeak = pk_$&index
-  let overshoot = ov_$&index
+  let closedrop = cd_$&index
   echo "vctl_$&index = $&control"
   echo "charge_pc_$&index = $&charge"
   echo "reverse_pc_$&index = $&reverse_charge"
-  echo "overshoot_v_$&index = $&overshoot"
+  echo "close_drop_v_$&index = $&closedrop"
   echo "tank_peak_v_$&index = $&tankpeak"
   echo "quiescent_ua_$&index = $&quiescent"
   let index = index + 1
 end
-let charge_max = q_1 / 8 * 1e12
-let charge_min = q_7 / 8 * 1e12
-let quiescent_full = idd_1 * 1e6
+let charge_max = q_0 / 4 * 1e12
+let charge_min = q_3 / 4 * 1e12
+let quiescent_full = idd_0 * 1e6
 echo "charge_max_pc = $&charge_max"
 echo "charge_min_pc = $&charge_min"
 echo "quiescent_ua = $&quiescent_full"
+echo "close_drop_low_v = $&cd_0"
 
-* SHORTEST PULSE
+* SHORTEST PULSE AND TURN-OFF DELAY
 * High drive with VCTL at the top of its range, so every pulse is cut at once.
+* The overshoot is the largest drop while the P gate is below 1 V.
 alter @Vctl[pwl] = [ 0 1.8 10u 1.8 ]
 alter Vamp dc = $&peak_drive_value
-tran 0.2n 2u uic
+tran 0.2n 0.6u 0 0.8n uic
 let drop = v(ACP) - v(VOUT)
-meas tran q_short integ i(Vrail) from=1.705u to=2u
-meas tran pk_short max v(ACP) from=1.705u to=2u
-meas tran ov_short max drop from=1.705u to=2u
-let charge_short = q_short / 8 * 1e12
+let onp = (1 - v(xcore.GATEP) + abs(1 - v(xcore.GATEP))) / (2 * abs(1 - v(xcore.GATEP)) + 1e-9)
+let ondrop = drop * onp
+let tbegin = 0.6u - 2 * period
+meas tran q_short integ i(Vrail) from=$&tbegin to=0.6u
+meas tran pk_short max v(ACP) from=$&tbegin to=0.6u
+meas tran ov_short max ondrop from=$&tbegin to=0.6u
+let charge_short = q_short / 4 * 1e12
 echo "shortest_pulse_pc = $&charge_short"
 echo "shortest_pulse_tank_peak_v = $&pk_short"
-echo "shortest_pulse_overshoot_v = $&ov_short"
+echo "overshoot_v = $&ov_short"
+
+meas tran slow_off when v(SLOWGATE)=1.0 rise=1
+meas tran fast_off when v(FASTGATE)=1.0 rise=1
+meas tran threshold_v find v(SLOWAC) at=slow_off
+meas tran rail_v find v(TESTRAIL) at=10n
+let tcross = 360n + (rail_v + 0.3 - threshold_v)/6e6
+let delay = (fast_off - tcross) * 1e9
+let threshold_mv = (threshold_v - rail_v) * 1e3
+echo "turnoff_threshold_mv = $&threshold_mv"
+echo "turnoff_delay_ns = $&delay"
 rusage totcputime
 .endc
 .end

@@ -31,7 +31,7 @@ Cready READY 0 20f
 
 .control
 set num_threads=1
-save v(VDDA) v(ACTIVE) v(SOFT) v(READY) v(VCTL) i(Vdetector) i(Vcomparatorp) i(Vcomparatorn)
+save v(VDDA) v(ACTIVE) v(SOFT) v(READY) v(VCTL) v(SKIP) v(FB) i(Vdetector) i(Vcomparatorp) i(Vcomparatorn)
 tran 10n 460u
 
 * SLOW RAMP
@@ -53,6 +53,8 @@ meas tran detector_released when v(VCTL)=$&released fall=1 from=401u
 
 * LOWEST SUPPLY
 meas tran detector_low_active find v(ACTIVE) at=458u
+meas tran detector_low_skip max v(SKIP) from=440u to=460u
+meas tran detector_low_vctl find v(VCTL) at=458u
 meas tran detector_low_icp avg i(Vcomparatorp) from=450u to=460u
 meas tran detector_low_icn avg i(Vcomparatorn) from=450u to=460u
 
@@ -80,5 +82,9 @@ let low_icn_ua = detector_low_icn * 1e6
 echo "low_active_v = $&low_active_v"
 echo "low_icp_ua = $&low_icp_ua"
 echo "low_icn_ua = $&low_icn_ua"
+let low_skip_v = detector_low_skip
+let low_vctl_v = detector_low_vctl
+echo "low_skip_v = $&low_skip_v"
+echo "low_vctl_v = $&low_vctl_v"
 .endc
 .end

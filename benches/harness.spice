@@ -25,6 +25,9 @@ Crail rail 0 2n ic={rail_start}
 .ic v(xdut.xcore.gatep)={rail_start} v(xdut.xcore.gaten)={rail_start}
 .ic v(xdut.xcore.wellp)={rail_start} v(xdut.xcore.welln)={rail_start}
 
+* The divider's speed-up capacitors would take about 1 us to bring FB up.
+.ic v(xdut.fb)={rail_start/2}
+
 * reference and bias with their source impedances
 Vrefsource refsource 0 0.9
 Rref refsource VREF 10k

@@ -12,16 +12,16 @@ Bairect load step bench
 
 Vtarget target 0 {tank_peak}
 Vload rail loadsense 0
-Iload loadsense 0 pwl(0 0 3u {load_current} 15u {load_current} 15.1u {0.8*load_current} 23u {0.8*load_current} 23.1u {load_current})
+Iload loadsense 0 pwl(0 0 3u {load_current} 15u {load_current} 15.1u {0.8*load_current} 21u {0.8*load_current} 21.1u {load_current})
 
-.csparam stop_time=31u
+.csparam stop_time=27u
 .save v(acp) v(acn) v(vout) v(amp) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop_time 0 0.5n uic
+tran 0.2n $&stop_time 0 2n uic
 
 let acp = v(acp)
 let acn = v(acn)
@@ -39,7 +39,7 @@ echo "window_start 10.0176e-6" >> meta.txt
 echo "window_stop 14e-6" >> meta.txt
 echo "target_rail 1.8" >> meta.txt
 echo "step_down 15e-6" >> meta.txt
-echo "step_up 23e-6" >> meta.txt
+echo "step_up 21e-6" >> meta.txt
 echo "gate_on_drop 0.5" >> meta.txt
 .endc
 .end

@@ -13,14 +13,14 @@ Vtarget target 0 {tank_peak}
 Vload rail loadsense 0
 Iload loadsense 0 pwl(0 0 3u {load_current})
 
-.csparam stop_time=16u
+.csparam stop_time=12u
 .save v(acp) v(acn) v(vout) v(amp) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop_time 0 0.5n uic
+tran 0.2n $&stop_time 0 2n uic
 
 let acp = v(acp)
 let acn = v(acn)

@@ -22,7 +22,7 @@ Iload loadsense 0 pwl(0 0 3u {load_current})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop_time 0 0.5n uic
+tran 0.2n $&stop_time 0 2n uic
 rusage totaltime
 
 let acp = v(acp)

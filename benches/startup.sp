@@ -17,8 +17,8 @@ Vload rail loadsense 0
 Rload loadsense 0 {ready_load > 0 ? 1e12 : 1.8/load_current}
 Bready loadsense 0 I = {ready_load}*0.5*(1 + tanh(20*(V(READY) - 0.9)))
 
-.csparam level_time=14u
-.csparam stop_time=30u
+.csparam level_time=12u
+.csparam stop_time=24u
 .save v(acp) v(acn) v(vout) v(amp) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
 .control
@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 
 * leveled run
-tran 0.2n $&level_time 0 0.5n uic
+tran 0.2n $&level_time 0 2n uic
 let found = v(amp)[length(v(amp)) - 1]
 echo "drive_v = $&found"
 
@@ -37,7 +37,7 @@ alterparam freeze = 0
 alterparam rail_start = 0
 alterparam ramp = 10n
 reset
-tran 0.2n $&stop_time 0 0.5n uic
+tran 0.2n $&stop_time 0 2n uic
 
 let acp = v(acp)
 let acn = v(acn)

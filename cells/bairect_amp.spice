@@ -8,27 +8,30 @@ Xload1 PD1 PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 Xload2 PD2 PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ADAPTIVE TAIL
-* The tail gains 3 times the pair's current difference |I1 - I2|, capped
-* at 2 uA. Above one the loop is regenerative, so the tail jumps to the cap
-* once the pair is unbalanced by 1/3 of its current, and falls back
-* below that. Near balance the boost is second order in the error, which
-* leaves gm alone. Node sensedown compares 2 I2 with a copy of the tail and
-* its PMOS diode takes I1 - I2 when FB is high. Node senseabs adds I2 - I1
-* when FB is low, and its diode carries the magnitude. Every copy of the
-* boost is capped like the boost itself, or the copies run away alone.
-Xboost boostcap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* The tail gains three times the pair's current difference |I1 - I2|, up
+* to about 4 uA. Beyond a third of imbalance the loop is regenerative and
+* the tail jumps to the cap, then falls back as the error closes. Near
+* balance the boost is second order in the error, so gm stays put.
+* Every tail copy carries the same limiter as the tail, or the copies form
+* their own loop and run away.
+Xboost boostcap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; three magnitude diodes
 Xboostlimit PTAIL NB boostcap GND sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; four units, 4 uA cap
-Xabsdiode senseabs senseabs GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; magnitude
+
+* MAGNITUDE, 2 I2 PLUS TWICE I1 - I2, LESS THE TAIL
+Xabsdiode senseabs senseabs GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xabscopy abscap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; tail copy
 Xabslimit senseabs NB abscap GND sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
 Xabsidle senseabs NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xabssense1 senseabs PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; I2, load geometry
+Xabssense1 senseabs PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; I2, load geometry to match in subthreshold
 Xabssense2 senseabs PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TAIL COPY AGAINST 2 I2
 Xdowncopy downcap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16
 Xdownlimit sensedown NB downcap GND sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
 Xdownidle sensedown NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdownsense1 sensedown PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdownsense2 sensedown PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* I1 - I2 WHEN FB IS HIGH
 Xdowndiode sensedown sensedown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdownout1 senseabs sensedown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the diode
 Xdownout2 senseabs sensedown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,7 +41,7 @@ Xdriver VCTL PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.
 Xsink VCTL NB GND GND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=3.48 as=3.48 pd=25 ps=25 ; six units, 6 uA
 
 * MILLER NETWORK
-* The resistor sets the proportional gain and puts the zero near 36 kHz.
+* The resistor sets the proportional gain and puts the zero near 33 kHz.
 Xzero PD1 miller GND sky130_fd_pr__res_xhigh_po w=0.35 l=32.6 ; 240 kohm
 Xmiller miller VCTL sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
 
@@ -67,10 +70,14 @@ Xholdlow holdlow PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1
 Xholdhigh VCTL ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SKIP HOLD
-* While skipping, a limited pull on PD1 walks VCTL up at about 0.1 V/us
-* until the upper clamp holds it, and the Miller capacitor keeps that state.
-Xskipswitch PD1 SKIP skiptail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While skipping, 2 uA is drawn from the Miller node, which walks VCTL up at
+* about 0.1 V/us until the upper clamp holds it. On PD1 the same pull would
+* first kick VCTL by 0.5 V through the zero resistor at every skip.
+Xskipswitch miller SKIP skiptail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xskipsink skiptail NB GND GND sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
+* A hold step reaches VCTL at once through the Miller capacitor, before the
+* second stage reacts. This capacitor keeps that edge near 20 mV.
+Xsteady VCTL GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 
 * SOFT START
 * While SOFT is high about 4 uA is pushed into the Miller capacitor, which

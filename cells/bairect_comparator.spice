@@ -4,8 +4,8 @@
 Xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2.5 uA reference branch
 Xrefsink ONBIAS IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 uA turn-on sink
-Xonsink SENSEON IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 uA turn-on sink
+Xonsink SENSEON IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 uA hysteresis, which also releases the well tie soon after the pin falls
 Xonboost SENSEON IB BOOST GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * switch only
@@ -26,8 +26,8 @@ Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_xhigh_po_0p35 L=7
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * matched unit
 Xref GATEBIAS GATEBIAS VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one unit, low drain capacitance
-Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units at 10 uA
+Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units for gm at 20 uA
 Xsenseoff SENSEOFF GATEBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 
@@ -65,6 +65,10 @@ Xengagen2 ENGAGEMID ONSENSEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=
 Xoffclamp SENSEOFF SENSEOFF CLAMPSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch only
 Xclampenable CLAMPSRC ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Once STOP starts to rise it steals up to 5 uA from the clamp, so the
+* decision completes on its own.
+Xregen SENSEOFF STOP REGENSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xregensink REGENSRC IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4:1 against the clamp
 Xoffmirror STOP SENSEOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 uA from the reference gate
@@ -107,32 +111,50 @@ Xonbn2 ONMID1 DONEB ONMID2 GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 a
 Xonbn3 ONMID2 ACTIVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PREDRIVER
-* taper of 4
-Xpre1p ON1 ONB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* taper of 4
-Xpre1n ON1 ONB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* taper of 4
-Xpre2p ON2 ON1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-* taper of 4
-Xpre2n ON2 ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* drives 0.5 pF of driver gates
-Xpre3p DRIVE ON2 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=6 ad=6.96 as=9.28 pd=51.5 ps=68.6
-* drives 0.5 pF of driver gates
-Xpre3n DRIVE ON2 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=3 ad=3.48 as=4.64 pd=26.8 ps=36.6
+* first stage
+Xpre1p ON1 ONB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first stage
+Xpre1n ON1 ONB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives DRIVE's stage and both LIFT devices on ON2
+Xpre2p ON2 ON1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+* drives DRIVE's stage and both LIFT devices on ON2
+Xpre2n ON2 ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* drives the pull-down
+Xpre3p DRIVE ON2 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=3 ad=3.48 as=4.64 pd=26.8 ps=36.6
+* drives the pull-down
+Xpre3n DRIVE ON2 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=14.3 ps=28.6
 
 * GATE DRIVER
 * The pull-up runs from the well, so the gate can hold the switch off above
-* the rail. Its series device is off in passive mode.
+* the rail. Its series device is off in passive mode. The pull-up's gate
+* swings from 0 V to the well, because a VDDA-level gate cannot turn it off
+* once the pin is a threshold above VDDA.
 * 300 um, turn-off charge in about 1 ns
-Xpullup1 GATE DRIVE PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xpullup2 GATE DRIVE PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xpullup3 GATE DRIVE PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpullup1 GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpullup2 GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpullup3 GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 * 300 um, in series with the pull-up
 Xpassoff1 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 Xpassoff2 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 Xpassoff3 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-* gate to 0 V in under 0.5 ns
-Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=50 nf=2 ad=7.25 as=14.5 pd=51.2 ps=102.4
+* overpowers the pull-up until LIFT is up
+Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+
+* PULL-UP LEVEL SHIFTER
+* LIFT is pulled down from ON2, a stage ahead of the pull-down, so the pull-up
+* leads at turn-off, and its charge comes from the well, not from VDDA. Its
+* pull-up path has a device on ON2 as well, which is off at turn-off because
+* the well is then within a threshold of VDDA, so nothing fights the NMOS.
+* discharges the 0.45 pF pull-up gate at turn-off
+Xliftn LIFT ON2 GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4
+* charges the pull-up gate against its Miller kick at turn-on
+Xliftp LIFTMID LIFTB WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=62.4 ps=93.6
+* same width as its series partner
+Xliftcut LIFT ON2 LIFTMID WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=62.4 ps=93.6
+* minimum 5 V
+Xliftbn LIFTB DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* weak, loses to the NMOS
+Xliftbp LIFTB LIFT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PASSIVE MODE
 * PASSIVE follows the well unless ACTIVE is high, so the gate tie needs no
@@ -145,10 +167,9 @@ Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=
 Xpassivebp PASSIVEB PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum 5 V
 Xpassivebn PASSIVEB PASSIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds the gate against pin coupling
-Xtien GATE PASSIVE VOUT GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* holds the gate against pin coupling
-Xtiep GATE PASSIVEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 um each, holds the gate against 0.2 mA of pin coupling
+Xtien GATE PASSIVE VOUT GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+Xtiep GATE PASSIVEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 
 * WELL TIE DRIVE
 * TIE is low while engaged in active mode, whatever the latch holds.

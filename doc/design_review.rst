@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand and reported only faults they
+could show. A second review of the plan added four more cases (R1 to R4). The
+table keeps each failing case, its severity, the fix, and the test or run that
+covers it. "Row" means a row of ``signoff/bairect.toml`` that ``signoff run``
+judges at every corner unless it says otherwise. Where a cover is not run yet,
+the cell says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - An integrating amplifier with the rail pole leaves two integrators and
+       about 5 degrees of margin at light load, 24 degrees at 2 mA.
+     - blocker
+     - Proportional-integral amplifier, its zero near a third of the
+       crossover.
+     - Row ``stability`` (``loadstep`` at 1 and 2 mA, every corner); the
+       ``amp`` bench prints the zero and the gain above it.
+   * - DR2
+     - At AC onset with VDDA at 0 V an undefined passive state either stalls
+       the rail or leaves the tank unloaded to ring past 5.5 V.
+     - blocker
+     - Passive mode is the unpowered state. The gate tie and the pull-up
+       disable are driven from the well side, ACTIVE only above the handover
+       level.
+     - Rows ``startup_onset_peak`` (at most 4.5 V) and ``startup_rising``
+       (rail still rising 2 us after onset), ``startup`` from all-zero.
+   * - DR3
+     - At 0.1 mA the falling pin's junction charge and the well moving
+       through VOUT read as reverse charge with no reverse conduction.
+     - blocker
+     - Only the switch drains reach VOUT. Reverse charge is counted only with
+       both pins below the rail and a gate still on.
+     - pytest cases in ``tests/test_measure.py`` (capacitive pulse pair reads
+       0, a 0.3 pC reverse pulse reads 0.3 pC). The patched run with both
+       switches held off is not run yet.
+   * - DR4
+     - A leveled bench from rest at 2.4 or 2.6 V and 2 mA never leaves
+       passive mode.
+     - blocker
+     - Benches start from a preset rail with the load ramped on. READY tells
+       the tag when to load the rail.
+     - Row ``headroom`` (``rectifier`` at 2.4 V and 2 mA, every corner).
+   * - DR5
+     - A 3 ns turn-on delay lets the pin overshoot about 1 V at 4.5 V, so the
+       shortest pulse is over 100 pC and the rail relays.
+     - major
+     - Turn-on anticipation, 1.5 ns turn-off, a per-half-cycle skip
+       comparator, the amplifier held while skipping.
+     - Row ``rail`` at 4.5 V with 0.1 and 2 mA and row ``rail_max``; the
+       ``comparator`` bench prints overshoot and shortest pulse.
+   * - DR6
+     - The bulk selector's dead band leaves the well floating during
+       conduction and forward-biases the switch's p+ into its well.
+     - major
+     - A well-tie PMOS from the pin, switched with the switch.
+     - Rows ``well_margin`` and ``well_margin_efficiency``.
+   * - DR7
+     - Start-up in a strong field overshoots the rail to 2.0 to 2.5 V.
+     - major
+     - Soft start released over about 5 us, skip bounding the rail.
+     - Rows ``rail_max``, ``startup_rail_max`` and
+       ``startup_strong_rail_max``.
+   * - DR8
+     - A 30 ohm path loses 0.7 to 0.9 mW at 2.6 V and 2 mA, and the
+       overshoot dump had no budget.
+     - major
+     - Path of 13 ohm at tt and 15 ohm at ff_hot, overshoot line in the
+       budget.
+     - Rows ``ron_path`` and ``efficiency``.
+   * - DR9
+     - A 0.1 mA load step reads 13 to 280% of ringing from skip ripple
+       alone.
+     - major
+     - Stability judged at 1 and 2 mA on a 1 us moving average.
+     - pytest ring case in ``tests/test_measure.py``; row ``stability``.
+   * - DR10
+     - The extracted core would put one sign-off run near 60 minutes.
+     - minor
+     - Budget set on the extracted core; benches start from a preset rail.
+     - CPU time of each run, recorded in ``doc/simulation_time.md``.
+   * - DR11
+     - With the first fixture (coupling 0.15) the 2.4 and 2.6 V points lay
+       on the unstable branch of the constant-power load.
+     - blocker
+     - Fixture of 2.0 uH coils at coupling 0.4, about 330 ohm Norton source.
+     - ``benches/coil.spice``. The frozen-leveler run is not run yet.
+   * - R1
+     - READY rises with ACTIVE at 1.3 V, before soft start, so a tag that
+       loads the rail at READY drops it back to passive mode.
+     - major
+     - READY rises only after soft start and with the rail above 1.71 V.
+     - Rows ``ready_level`` and ``startup_ready_load`` (2 mA applied at
+       READY).
+   * - R2
+     - The well tie opens at an early turn-off, and the pin then rises inside
+       the selector's dead band with the well floating.
+     - major
+     - The tie stays on whenever the pin is above the rail, after an early
+       turn-off and in skipped half cycles.
+     - Row ``well_margin_efficiency`` (2.6 V and 2 mA, where turn-off is
+       early) with ``well_margin``.
+   * - R3
+     - In a strong field the passive rail runs from 1.3 V to 1.95 V in about
+       0.4 us, faster than a slow handover.
+     - major
+     - Handover delay of 0.2 us or less.
+     - Rows ``handover_delay`` and ``startup_strong_rail_max`` (start-up at
+       4.5 V and 0.1 mA).
+   * - R4
+     - At 4.5 V and 0.1 mA the skip comparator sets the rail, and its offset
+       had no budget, so the rail sigma can pass at 2.6 V and fail there.
+     - major
+     - Skip comparator input sigma 3 mV or less.
+     - Rows ``skip_offset_sigma`` and ``rail_sigma_skip`` (mismatch at 4.5 V
+       and 0.1 mA).
