@@ -6,8 +6,10 @@ They worked concrete cases through it by hand and reported only faults they
 could show. A second review of the plan added four more cases (R1 to R4). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. "Row" means a row of ``signoff/bairect.toml`` that ``signoff run``
-judges at every corner unless it says otherwise. Where a cover is not run yet,
-the cell says so.
+judges at every corner unless it says otherwise. The results named are from
+the schematic, in the one ``signoff run`` that the README's table reports.
+Where a cover is not run yet, the cell says so, and ``signoff/pending`` lists
+it.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,9 @@ the cell says so.
      - blocker
      - Proportional-integral amplifier, its zero near a third of the
        crossover.
-     - Row ``stability`` (``loadstep`` at 1 and 2 mA, every corner); the
-       ``amp`` bench prints the zero and the gain above it.
+     - Row ``stability`` (``loadstep`` at 1 and 2 mA, every corner): run,
+       missed (56.7% at ff_hot and 37.1% at tt, both at 1 mA), listed. The
+       ``amp`` bench prints the zero (26 to 43 kHz) and the gain above it.
    * - DR2
      - At AC onset with VDDA at 0 V an undefined passive state either stalls
        the rail or leaves the tank unloaded to ring past 5.5 V.
@@ -34,7 +37,8 @@ the cell says so.
        disable are driven from the well side, ACTIVE only above the handover
        level.
      - Rows ``startup_onset_peak`` (at most 4.5 V) and ``startup_rising``
-       (rail still rising 2 us after onset), ``startup`` from all-zero.
+       (rail still rising 2 us after onset), ``startup`` from all-zero: run
+       and met (3.24 V, 0.23 V/us at the least).
    * - DR3
      - At 0.1 mA the falling pin's junction charge and the well moving
        through VOUT read as reverse charge with no reverse conduction.
@@ -42,66 +46,77 @@ the cell says so.
      - Only the switch drains reach VOUT. Reverse charge is counted only with
        both pins below the rail and a gate still on.
      - pytest cases in ``tests/test_measure.py`` (capacitive pulse pair reads
-       0, a 0.3 pC reverse pulse reads 0.3 pC). The patched run with both
-       switches held off is not run yet.
+       0, a 0.3 pC reverse pulse reads 0.3 pC): run and passing. The patched
+       run with both switches held off is not run yet and is listed.
    * - DR4
      - A leveled bench from rest at 2.4 or 2.6 V and 2 mA never leaves
        passive mode.
      - blocker
      - Benches start from a preset rail with the load ramped on. READY tells
        the tag when to load the rail.
-     - Row ``headroom`` (``rectifier`` at 2.4 V and 2 mA, every corner).
+     - Row ``headroom`` (``rectifier`` at 2.4 V and 2 mA, every corner): run
+       and met (-30.3 mV at ss_cold). The run from rest is not recorded.
    * - DR5
      - A 3 ns turn-on delay lets the pin overshoot about 1 V at 4.5 V, so the
        shortest pulse is over 100 pC and the rail relays.
      - major
      - Turn-on anticipation, 1.5 ns turn-off, a per-half-cycle skip
        comparator, the amplifier held while skipping.
-     - Row ``rail`` at 4.5 V with 0.1 and 2 mA and row ``rail_max``; the
-       ``comparator`` bench prints overshoot and shortest pulse.
+     - Row ``rail`` at 4.5 V with 0.1 and 2 mA: run, missed at 0.1 mA
+       (+60.2 mV at ss_cold), listed. Row ``rail_max``: met (1.948 V). Rows
+       ``turnon_overshoot`` and ``shortest_pulse`` on the ``comparator``
+       bench: missed (0.86 V, 189 pC), listed.
    * - DR6
      - The bulk selector's dead band leaves the well floating during
        conduction and forward-biases the switch's p+ into its well.
      - major
      - A well-tie PMOS from the pin, switched with the switch.
-     - Rows ``well_margin`` and ``well_margin_efficiency``.
+     - Rows ``well_margin`` and ``well_margin_efficiency``: run, missed
+       (-720 and -855 mV), listed.
    * - DR7
      - Start-up in a strong field overshoots the rail to 2.0 to 2.5 V.
      - major
      - Soft start released over about 5 us, skip bounding the rail.
      - Rows ``rail_max``, ``startup_rail_max`` and
-       ``startup_strong_rail_max``.
+       ``startup_strong_rail_max``: run and met (1.948, 1.842 and 1.920 V).
    * - DR8
      - A 30 ohm path loses 0.7 to 0.9 mW at 2.6 V and 2 mA, and the
        overshoot dump had no budget.
      - major
      - Path of 13 ohm at tt and 15 ohm at ff_hot, overshoot line in the
        budget.
-     - Rows ``ron_path`` and ``efficiency``.
+     - Rows ``ron_path`` and ``ron_path_tt``: met (12.6 ohm at ff_hot,
+       12.1 at tt). Row ``efficiency``: met at tt and ss_cold (78.9% at tt),
+       missed at ff_hot, where the rail collapses (11.0%), listed.
    * - DR9
      - A 0.1 mA load step reads 13 to 280% of ringing from skip ripple
        alone.
      - major
      - Stability judged at 1 and 2 mA on a 1 us moving average.
-     - pytest ring case in ``tests/test_measure.py``; row ``stability``.
+     - pytest ring case in ``tests/test_measure.py``: run and passing. Row
+       ``stability`` as for DR1.
    * - DR10
      - The extracted core would put one sign-off run near 60 minutes.
      - minor
      - Budget set on the extracted core; benches start from a preset rail.
-     - CPU time of each run, recorded in ``doc/simulation_time.md``.
+     - ``doc/simulation_time.md`` records the whole run (454 CPU-minutes,
+       about 10 CPU-minutes for a 30 us run on the schematic). The budget is
+       missed and listed. Signoff gives no per-run CPU time.
    * - DR11
      - With the first fixture (coupling 0.15) the 2.4 and 2.6 V points lay
        on the unstable branch of the constant-power load.
      - blocker
      - Fixture of 2.0 uH coils at coupling 0.4, about 330 ohm Norton source.
-     - ``benches/coil.spice``. The frozen-leveler run is not run yet.
+     - ``benches/coil.spice`` holds the fixture. The frozen-leveler run is
+       not run yet and is listed.
    * - R1
      - READY rises with ACTIVE at 1.3 V, before soft start, so a tag that
        loads the rail at READY drops it back to passive mode.
      - major
      - READY rises only after soft start and with the rail above 1.71 V.
-     - Rows ``ready_level`` and ``startup_ready_load`` (2 mA applied at
-       READY).
+     - Row ``ready_level``: met (1.735 to 1.736 V). Row
+       ``startup_ready_load`` (2 mA applied at READY): missed at every corner
+       (268 mV low at tt, collapse at ff_hot, 1.38 V at ss_cold), listed.
    * - R2
      - The well tie opens at an early turn-off, and the pin then rises inside
        the selector's dead band with the well floating.
@@ -109,18 +124,56 @@ the cell says so.
      - The tie stays on whenever the pin is above the rail, after an early
        turn-off and in skipped half cycles.
      - Row ``well_margin_efficiency`` (2.6 V and 2 mA, where turn-off is
-       early) with ``well_margin``.
+       early) with ``well_margin``: missed (-855 mV), listed. The tie drive
+       is in the comparator, the well still droops.
    * - R3
      - In a strong field the passive rail runs from 1.3 V to 1.95 V in about
        0.4 us, faster than a slow handover.
      - major
      - Handover delay of 0.2 us or less.
-     - Rows ``handover_delay`` and ``startup_strong_rail_max`` (start-up at
-       4.5 V and 0.1 mA).
+     - Rows ``handover_delay`` (0.019 us at most) and
+       ``startup_strong_rail_max`` (1.920 V at ss_cold, start-up at 4.5 V
+       and 0.1 mA): run and met.
    * - R4
      - At 4.5 V and 0.1 mA the skip comparator sets the rail, and its offset
        had no budget, so the rail sigma can pass at 2.6 V and fail there.
      - major
      - Skip comparator input sigma 3 mV or less.
-     - Rows ``skip_offset_sigma`` and ``rail_sigma_skip`` (mismatch at 4.5 V
-       and 0.1 mA).
+     - Row ``skip_offset_sigma``: met (2.90 mV over 20 samples). Row
+       ``rail_sigma_skip`` (mismatch at 4.5 V and 0.1 mA): missed (248 mV),
+       set by the skip limit cycle rather than the offset, listed.
+
+Findings during the first cut
+-----------------------------
+
+These came up in simulation and are kept as failure notes in ``doc/``. None
+changed the architecture, but two moved a budget of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Finding
+     - Severity
+     - Fix or state
+     - Covered by
+   * - The 1.2 mm switch gave a 20 ohm path at under 1 V of overdrive.
+     - major
+     - Switch of 1.6 mm and clamps of 1 mm a side (a budget change).
+     - Rows ``ron_path`` and ``ron_path_tt``, met.
+   * - The driver's pull-up, gated from VDDA, could not turn off with the
+       pin above VDDA and fought the pull-down.
+     - major
+     - Level-shifted pull-up gate; turn-on is still late.
+     - Row ``turnon_overshoot``, missed and listed.
+   * - The skip comparator lagged the rail by 134 ns and its hold kicked
+       VCTL through the zero resistor, so the rail relayed.
+     - major
+     - Speed-up capacitors on the divider, a 22 ns comparator, the hold
+       moved to the Miller node.
+     - Rows ``skip_delay`` and ``rail``; the limit cycle left is listed.
+   * - A preset rail with ``uic`` started both gates low and dumped into
+       the idle tank.
+     - minor (testbench)
+     - Gates, wells and FB preset in the harness.
+     - Every whole-circuit run.

@@ -44,7 +44,73 @@ charge than the load takes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one
+`signoff run signoff/bairect.toml` of this tree at the tt, ss_cold and ff_hot
+corners, the same run that `make test` makes. "Worst" is the value farthest
+from the limit over the corners and conditions of the row, and "Where" names
+it. Rows whose bench or part is not built, and rows not met, are listed in
+`signoff/pending` with their reasons. That run took 57 minutes on 8 cores
+(454 CPU-minutes), and the whole of `.ci/run` on a fresh clone took 34
+minutes.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| `function_tt` | at least -40, at most 40 mV | 15.627 mV | tt | met |
+| `function` | at least -40, at most 40 mV | 16.888 mV | ff_hot | met |
+| `rail` | at least -40, at most 40 mV | 60.19 mV | ss_cold load_current=0.0001 tank_peak=4.5 | missed |
+| `rail_sigma` | at most 12 mV | 352.31 mV | tt, sigma of 20 samples | missed |
+| `headroom` | at least -40, at most 40 mV | -30.251 mV | ss_cold load_current=0.002 tank_peak=2.4 | met |
+| `efficiency` | at least 65 % | 11.024 % | ff_hot load_current=0.002 tank_peak=2.6 | missed |
+| `efficiency_typical` | at least 78 % | 78.866 % | tt load_current=0.002 tank_peak=2.6 | met (stretch) |
+| `reverse` | at most 3 % | 0.21963 % | ff_hot load_current=0.0001 tank_peak=4.5 | met |
+| `quiescent` | at most 110 uA | 131.35 uA | tt load_current=0.002 tank_peak=4.5 | missed |
+| `startup` | at most 20 us | 7.3162 us | ss_cold | met |
+| `stability` | at most 25 % | 56.689 % | ff_hot load_current=0.001 | missed |
+| `line` | at least -3, at most 3 mV/V | 7.4925 mV/V | ss_cold | missed (stretch) |
+| `model_agreement` | at least -3, at most 3 points | no model yet |  | not measured |
+| `well_margin` | at least -300 mV | -720.54 mV | ss_cold load_current=0.002 tank_peak=4.5 | missed |
+| `well_margin_efficiency` | at least -300 mV | -854.8 mV | ff_hot load_current=0.002 tank_peak=2.6 | missed |
+| `rail_max` | at most 1.95 V | 1.9484 V | tt load_current=0.002 tank_peak=4.5 | met |
+| `settled` | at most 0.5 % | 6.1417 % | tt load_current=0.002 tank_peak=4.5 | missed |
+| `startup_rail_max` | at most 1.95 V | 1.842 V | tt | met |
+| `startup_onset_peak` | at most 4.5 V | 3.2366 V | ff_hot | met |
+| `startup_strong_rail_max` | at most 1.95 V | 1.9195 V | ss_cold load_current=0.0001 tank_peak=4.5 | met |
+| `startup_ready_load` | at least -40, at most 40 mV | no value at ss_cold (the rail stops at 1.38 V); -268 mV at tt | ss_cold | missed |
+| `rail_sigma_skip` | at most 12 mV | 248.49 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | missed |
+| `startup_rising` | at least 0.01 V/us | 0.23105 V/us | tt | met |
+| `amp_gain` | at least 60 dB | 78.353 dB | ff_hot | met |
+| `amp_offset` | at least -3, at most 3 mV | -0.4813 mV | ff_hot | met |
+| `amp_offset_sigma` | at most 3 mV | 2.0262 mV | tt, sigma of 20 samples | met |
+| `skip_threshold` | at least 5, at most 10 mV | 9.0706 mV | ff_hot | met |
+| `skip_offset_sigma` | at most 3 mV | 2.9035 mV | tt, sigma of 20 samples | met |
+| `divider_tap` | at least 0.85, at most 0.95 V | 0.90021 V | tt | met |
+| `divider_ratio_sigma` | at most 0.0025  | 0.0015772 | tt, sigma/mean of 20 samples | met |
+| `handover_level` | at least 1.2, at most 1.4 V | 1.2541 V | ff_hot | met |
+| `handover_hysteresis` | at least 100 mV | 118.64 mV | ff_hot | met |
+| `handover_delay` | at most 0.2 us | 0.0188 us | ff_hot | met |
+| `ready_level` | at least 1.71, at most 1.76 V | 1.736 V | ff_hot | met |
+| `ron_path` | at most 15 ohm | 12.555 ohm | ff_hot | met |
+| `ron_path_tt` | at most 13 ohm | 12.077 ohm | tt | met |
+| `turnoff_delay` | at most 1.5 ns | 4.7182 ns | tt | missed |
+| `turnon_overshoot` | at most 0.2 V | 0.86137 V | ss_cold | missed |
+| `turnon_early` | at least 0 V | 0.29061 V | ff_hot | met |
+| `shortest_pulse` | at most 60 pC | 189.15 pC | ss_cold | missed |
+| `skip_delay` | at most 30 ns | 23.98 ns | ff_hot | met |
+| `skip_clean` | at least 2, at most 2  | 2 | tt | met |
+
+The rail is regulated from AC at every corner (`function`). At 2 mA the
+amplifier's conduction-time control carries most of the regulation, with some
+half cycles still skipped (26 of 108 in the last 4 us of a `rectifier` run at
+tt, 2.6 V and 2 mA). The comparators are still too slow. Their 4 to 5 ns turn-off delay and late turn-on make the shortest pulse
+about three times the 60 pC target, so at light load and high drive the rail
+regulates by skipping, with a limit cycle that sets the rail, mismatch and
+settling misses. The well margin, the quiescent current and the ff_hot
+efficiency point (where the rail collapses) are open as well.
+
+The rectifiers that this IP replaces, diode-connected MOS rectifiers and charge
+pumps, converted 9 to 52 percent of their input power in simulation
+(Evaluation of Rectifiers & Voltage References for a Wireless Medical Implant,
+Table 6.1).
 
 ## Commands
 
