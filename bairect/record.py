@@ -42,14 +42,18 @@ def column_name(word):
     return match.group(1) if match else word
 
 
-def read_record(path):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
         raise RecordError(f"{path}: cannot read ({error.strerror})") from None
     except UnicodeDecodeError:
         raise RecordError(f"{path}: not a text file") from None
+
+
+def read_record(path):
+    path = Path(path)
+    text = read_text(path)
 
     # HEADER
     lines = text.splitlines()
@@ -94,12 +98,7 @@ def read_record(path):
 
 def read_meta(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise RecordError(f"{path}: not a text file") from None
+    text = read_text(path)
 
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
