@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
+The architecture was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults they
-could show. A second review of the plan added four more cases (R1 to R4). The
+could show. A second review of the architecture added four more cases (R1 to R4). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. "Row" means a row of ``signoff/bairect.toml`` that ``signoff run``
 judges at every corner unless it says otherwise. The results named are from
@@ -47,7 +47,9 @@ it.
        both pins below the rail and a gate still on.
      - pytest cases in ``tests/test_measure.py`` (capacitive pulse pair reads
        0, a 0.3 pC reverse pulse reads 0.3 pC): run and passing. The patched
-       run with both switches held off is not run yet and is listed.
+       run with both switches held off read 0.002 pC a cycle, with the rail
+       pulled below ground (``doc/review_runs.md``); the run at a held rail
+       is listed.
    * - DR4
      - A leveled bench from rest at 2.4 or 2.6 V and 2 mA never leaves
        passive mode.
@@ -107,8 +109,9 @@ it.
        on the unstable branch of the constant-power load.
      - blocker
      - Fixture of 2.0 uH coils at coupling 0.4, about 330 ohm Norton source.
-     - ``benches/coil.spice`` holds the fixture. The frozen-leveler run is
-       not run yet and is listed.
+     - ``benches/coil.spice`` holds the fixture. The run at 2.4 V and 2 mA
+       with the leveler frozen for 20 us held the tank peak within 1.5% and
+       the mean rail within 0.13% (``doc/review_runs.md``).
    * - R1
      - READY rises with ACTIVE at 1.3 V, before soft start, so a tag that
        loads the rail at READY drops it back to passive mode.
@@ -147,7 +150,7 @@ Findings during the first cut
 -----------------------------
 
 These came up in simulation and are kept as failure notes in ``doc/``. None
-changed the architecture, but two moved a budget of the plan.
+changed the architecture, but two moved one of its budgets.
 
 .. list-table::
    :header-rows: 1

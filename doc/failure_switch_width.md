@@ -1,6 +1,6 @@
 # Switch path wider than planned
 
-The plan sized the PMOS switch at about 1.2 mm for a 13 ohm path. A first operating-point run of 1.2 mm of PMOS and a 400 um NMOS clamp, carrying 11 mA with the pin near 1.9 V, gave 11.4 ohm for the PMOS and 8.7 ohm for the NMOS at tt (scratch deck of the two cells, schematic), so the path was 20 ohm.
+The architecture sized the PMOS switch at about 1.2 mm for a 13 ohm path. A first operating-point run of 1.2 mm of PMOS and a 400 um NMOS clamp, carrying 11 mA with the pin near 1.9 V, gave 11.4 ohm for the PMOS and 8.7 ohm for the NMOS at tt (scratch deck of the two cells, schematic), so the path was 20 ohm.
 
 ## Cause
 
