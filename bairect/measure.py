@@ -189,7 +189,8 @@ START_GAP = 1e-9
 
 
 def rise_us(time, vout, onset, level):
-    check_span(time, onset + START_GAP, onset)
+    if not time[0] - START_GAP <= onset <= time[-1]:
+        raise MeasurementError(f"onset {onset:.6e} s lies outside the record, {time[0]:.6e} to {time[-1]:.6e} s")
     grid = window_times(time, onset, time[-1])
     rail = np.interp(grid, time, vout)
     if rail[0] >= level:
