@@ -10,7 +10,7 @@ Vpinp COILP ACP 0
 Vpinn COILN ACN 0
 
 * CORE
-xcore ACP ACN VOUT VDDA 0 VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL bairect_core
+xcore ACP ACN VOUT VDDA 0 VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL STROBEP STROBEN bairect_core
 
 * RAIL
 * A 10 ohm bench hold stands in for the regulation loop, so that every VCTL
@@ -55,19 +55,19 @@ Rtestax testax_source TESTAX 1k
 Itestbias TESTRAIL TESTIB 10u
 Vtestfast testfast_source 0 PWL(0 1.0 330n 1.0 340n {vdd+0.3} 360n {vdd+0.3} {360n+0.4/6e6} {vdd-0.1})
 Rtestfast testfast_source FASTAC 1
-xfastcomparator FASTAC TESTAX TESTRAIL TESTRAIL 0 FASTGATE FASTWELL FASTTIE 0 0 TESTRAIL TESTIB bairect_comparator
+xfastcomparator FASTAC TESTAX TESTRAIL TESTRAIL 0 FASTGATE FASTWELL FASTTIE 0 0 TESTRAIL TESTIB FASTSTROBE bairect_comparator
 xfastswitch FASTAC TESTRAIL FASTGATE FASTWELL bairect_pswitch
 xfastbulk FASTAC TESTRAIL FASTWELL FASTTIE bairect_bulk
 Itestbias2 TESTRAIL TESTIB2 10u
 Vtestslow testslow_source 0 PWL(0 1.0 330n 1.0 340n {vdd+0.3} 360n {vdd+0.3} 370n {vdd+0.15} {370n+0.25/1e6} {vdd-0.1})
 Rtestslow testslow_source SLOWAC 1
-xslowcomparator SLOWAC TESTAX TESTRAIL TESTRAIL 0 SLOWGATE SLOWWELL SLOWTIE 0 0 TESTRAIL TESTIB2 bairect_comparator
+xslowcomparator SLOWAC TESTAX TESTRAIL TESTRAIL 0 SLOWGATE SLOWWELL SLOWTIE 0 0 TESTRAIL TESTIB2 SLOWSTROBE bairect_comparator
 xslowswitch SLOWAC TESTRAIL SLOWGATE SLOWWELL bairect_pswitch
 xslowbulk SLOWAC TESTRAIL SLOWWELL SLOWTIE bairect_bulk
 
 .control
 set num_threads=1
-save i(Vrail) i(Vdda) v(ACP) v(ACN) v(VOUT) v(xcore.GATEP) v(xcore.GATEN) v(VCTL) v(FASTAC) v(FASTGATE) v(SLOWAC) v(SLOWGATE) v(TESTRAIL)
+save i(Vrail) i(Vdda) v(STROBEP) v(ACP) v(ACN) v(VOUT) v(xcore.GATEP) v(xcore.GATEN) v(VCTL) v(FASTAC) v(FASTGATE) v(SLOWAC) v(SLOWGATE) v(TESTRAIL)
 let period = 73.746n
 let settle_time = 0.45u
 let step_time = 0.2u
@@ -117,6 +117,12 @@ echo "charge_min_pc = $&charge_min"
 echo "quiescent_ua = $&quiescent_full"
 echo "close_drop_low_v = $&cd_0"
 
+* STROBE LEAD AT THE LOW PEAK
+let strobe_from = close_0 - 20n
+meas tran strobe_low when v(STROBEP)=0.9 rise=1 from=$&strobe_from
+let strobe_lead_low = (close_0 - strobe_low) * 1e9
+echo "strobe_lead_low_ns = $&strobe_lead_low"
+
 * SHORTEST PULSE AND TURN-OFF DELAY
 * High drive with VCTL at the top of its range, so every pulse is cut at once.
 * The overshoot is the largest drop while the P gate is below 1 V.
@@ -134,6 +140,11 @@ let charge_short = q_short / 4 * 1e12
 echo "shortest_pulse_pc = $&charge_short"
 echo "shortest_pulse_tank_peak_v = $&pk_short"
 echo "overshoot_v = $&ov_short"
+meas tran close_short when v(xcore.GATEP)=0.9 fall=1 from=$&tbegin
+let strobe_from = close_short - 20n
+meas tran strobe_high when v(STROBEP)=0.9 rise=1 from=$&strobe_from
+let strobe_lead_high = (close_short - strobe_high) * 1e9
+echo "strobe_lead_high_ns = $&strobe_lead_high"
 
 meas tran slow_off when v(SLOWGATE)=1.0 rise=1
 meas tran fast_off when v(FASTGATE)=1.0 rise=1

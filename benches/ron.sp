@@ -7,7 +7,7 @@ Bairect switch path on-resistance
 .param itest=11m
 
 * CORE
-xcore ACP ACN VOUT VDDA 0 VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL bairect_core
+xcore ACP ACN VOUT VDDA 0 VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL STROBEP STROBEN bairect_core
 
 * TANK CURRENT
 Itank ACN TANKP PWL(0 0 20n -2m 100n -2m 150n 0 250n {itest})

@@ -1,5 +1,5 @@
 .subckt bairect ACP ACN VOUT VDDA GND VREF IBIAS READY
-Xcore ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL bairect_core
+Xcore ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL STROBEP STROBEN bairect_core
 Xamp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF bairect_amp
 Xskip VDDA GND FB VREF SKIP NB ACTIVE bairect_skip
 Xstartup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB bairect_startup

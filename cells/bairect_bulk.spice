@@ -9,8 +9,6 @@ Xfromrail WELL AC VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=2
 * WELL TIE
 * Carries the gate driver's turn-off charge while the selector sits in its dead band.
 * 300 um, under 0.3 V of droop at 3 pC per nanosecond
-Xtie1 WELL TIE AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xtie2 WELL TIE AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xtie3 WELL TIE AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xtie WELL TIE AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
 
 .ends

@@ -1,4 +1,4 @@
-.subckt bairect_comparator AC AX VOUT VDDA GND GATE WELL TIE VCTL SKIP ACTIVE IB
+.subckt bairect_comparator AC AX VOUT VDDA GND GATE WELL TIE VCTL SKIP ACTIVE IB STROBE
 * BIAS
 * bias diode, 10 uA input
 Xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,13 +130,9 @@ Xpre3n DRIVE ON2 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.4
 * swings from 0 V to the well, because a VDDA-level gate cannot turn it off
 * once the pin is a threshold above VDDA.
 * 300 um, turn-off charge in about 1 ns
-Xpullup1 GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xpullup2 GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xpullup3 GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpullup GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
 * 300 um, in series with the pull-up
-Xpassoff1 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xpassoff2 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
-Xpassoff3 PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+Xpassoff PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
 * overpowers the pull-up until LIFT is up
 Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 
@@ -189,4 +185,16 @@ Xtiebn TIEB TIEA GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 Xtiep1 TIE TIEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 * drives 0.45 pF of tie gate
 Xtien1 TIE TIEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* STROBE
+* A 5 V inverter on the pin trips near one NMOS threshold, a few ns ahead of
+* the crossing, and draws current only while the pin passes it.
+* trips near 0.8 V
+Xstrobebp STROBEB AC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trips near 0.8 V
+Xstrobebn STROBEB AC GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum logic
+Xstrobep STROBE STROBEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xstroben STROBE STROBEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -1,4 +1,4 @@
-.subckt bairect_core ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL
+.subckt bairect_core ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL STROBEP STROBEN
 * POWER STAGE
 xswitchp ACP VOUT GATEP WELLP bairect_pswitch
 xswitchn ACN VOUT GATEN WELLN bairect_pswitch
@@ -11,8 +11,8 @@ xbulkp ACP VDDA WELLP TIEP bairect_bulk
 xbulkn ACN VDDA WELLN TIEN bairect_bulk
 
 * COMPARATORS
-xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP VCTL SKIP ACTIVE ICP bairect_comparator
-xcomparatorn ACN ACP VDDA VDDA GND GATEN WELLN TIEN VCTL SKIP ACTIVE ICN bairect_comparator
+xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP VCTL SKIP ACTIVE ICP STROBEP bairect_comparator
+xcomparatorn ACN ACP VDDA VDDA GND GATEN WELLN TIEN VCTL SKIP ACTIVE ICN STROBEN bairect_comparator
 
 * AMPLIFIER INPUT PAIR
 xpair PD1 PD2 FB VREF PTAIL GND bairect_pair
