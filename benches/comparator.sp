@@ -50,24 +50,24 @@ Rref vref_source VREF 10k
 * turn-off threshold, one at 6 mV/ns and one at 1 mV/ns. The slow one gives
 * the threshold (within about 2 mV), the fast one the delay.
 Vtestrail TESTRAIL 0 {vdd}
-Vtestax testax_source 0 PWL(0 3 20n 3 21n 0)
+Vtestax testax_source 0 PWL(0 3 20n 3 21n 0 300n 0 301n 3 320n 3 321n 0)
 Rtestax testax_source TESTAX 1k
 Itestbias TESTRAIL TESTIB 10u
 Vtestfast testfast_source 0 PWL(0 1.0 330n 1.0 340n {vdd+0.3} 360n {vdd+0.3} {360n+0.4/6e6} {vdd-0.1})
 Rtestfast testfast_source FASTAC 1
-xfastcomparator FASTAC TESTAX TESTRAIL TESTRAIL 0 FASTGATE FASTWELL FASTTIE 0 0 TESTRAIL TESTIB FASTSTROBE bairect_comparator
+xfastcomparator FASTAC TESTAX TESTRAIL TESTRAIL 0 FASTGATE FASTWELL FASTTIE FASTRAILTIE 0 0 TESTRAIL TESTIB FASTSTROBE bairect_comparator
 xfastswitch FASTAC TESTRAIL FASTGATE FASTWELL bairect_pswitch
-xfastbulk FASTAC TESTRAIL FASTWELL FASTTIE bairect_bulk
+xfastbulk FASTAC TESTRAIL FASTWELL FASTTIE FASTRAILTIE bairect_bulk
 Itestbias2 TESTRAIL TESTIB2 10u
 Vtestslow testslow_source 0 PWL(0 1.0 330n 1.0 340n {vdd+0.3} 360n {vdd+0.3} 370n {vdd+0.15} {370n+0.25/1e6} {vdd-0.1})
 Rtestslow testslow_source SLOWAC 1
-xslowcomparator SLOWAC TESTAX TESTRAIL TESTRAIL 0 SLOWGATE SLOWWELL SLOWTIE 0 0 TESTRAIL TESTIB2 SLOWSTROBE bairect_comparator
+xslowcomparator SLOWAC TESTAX TESTRAIL TESTRAIL 0 SLOWGATE SLOWWELL SLOWTIE SLOWRAILTIE 0 0 TESTRAIL TESTIB2 SLOWSTROBE bairect_comparator
 xslowswitch SLOWAC TESTRAIL SLOWGATE SLOWWELL bairect_pswitch
-xslowbulk SLOWAC TESTRAIL SLOWWELL SLOWTIE bairect_bulk
+xslowbulk SLOWAC TESTRAIL SLOWWELL SLOWTIE SLOWRAILTIE bairect_bulk
 
 .control
 set num_threads=1
-save i(Vrail) i(Vdda) v(STROBEP) v(ACP) v(ACN) v(VOUT) v(xcore.GATEP) v(xcore.GATEN) v(VCTL) v(FASTAC) v(FASTGATE) v(SLOWAC) v(SLOWGATE) v(TESTRAIL)
+save i(Vrail) i(Vdda) v(STROBEP) v(xcore.WELLP) v(xcore.WELLN) v(ACP) v(ACN) v(VOUT) v(xcore.GATEP) v(xcore.GATEN) v(VCTL) v(FASTAC) v(FASTGATE) v(SLOWAC) v(SLOWGATE) v(TESTRAIL)
 let period = 73.746n
 let settle_time = 0.45u
 let step_time = 0.2u
@@ -117,6 +117,16 @@ echo "charge_min_pc = $&charge_min"
 echo "quiescent_ua = $&quiescent_full"
 echo "close_drop_low_v = $&cd_0"
 
+* WELL MARGIN
+* Least of each well against the higher of its pin and the rail, once the
+* start-up from uic has settled.
+let highp = (v(ACP) + v(VOUT) + abs(v(ACP) - v(VOUT))) / 2
+let highn = (v(ACN) + v(VOUT) + abs(v(ACN) - v(VOUT))) / 2
+let marginp = v(xcore.WELLP) - highp
+let marginn = v(xcore.WELLN) - highn
+meas tran wm_map_p min marginp from=0.25u to=1.05u
+meas tran wm_map_n min marginn from=0.25u to=1.05u
+
 * STROBE LEAD AT THE LOW PEAK
 let strobe_from = close_0 - 20n
 meas tran strobe_low when v(STROBEP)=0.9 rise=1 from=$&strobe_from
@@ -140,14 +150,24 @@ let charge_short = q_short / 4 * 1e12
 echo "shortest_pulse_pc = $&charge_short"
 echo "shortest_pulse_tank_peak_v = $&pk_short"
 echo "overshoot_v = $&ov_short"
+let highp = (v(ACP) + v(VOUT) + abs(v(ACP) - v(VOUT))) / 2
+let highn = (v(ACN) + v(VOUT) + abs(v(ACN) - v(VOUT))) / 2
+let marginp = v(xcore.WELLP) - highp
+let marginn = v(xcore.WELLN) - highn
+meas tran wm_short_p min marginp from=0.25u to=0.6u
+meas tran wm_short_n min marginn from=0.25u to=0.6u
+let wm_map = (tran1.wm_map_p + tran1.wm_map_n - abs(tran1.wm_map_p - tran1.wm_map_n)) / 2
+let wm_short = (wm_short_p + wm_short_n - abs(wm_short_p - wm_short_n)) / 2
+let well_margin = (wm_map + wm_short - abs(wm_map - wm_short)) / 2 * 1e3
+echo "well_margin_mv = $&well_margin"
 meas tran close_short when v(xcore.GATEP)=0.9 fall=1 from=$&tbegin
 let strobe_from = close_short - 20n
 meas tran strobe_high when v(STROBEP)=0.9 rise=1 from=$&strobe_from
 let strobe_lead_high = (close_short - strobe_high) * 1e9
 echo "strobe_lead_high_ns = $&strobe_lead_high"
 
-meas tran slow_off when v(SLOWGATE)=1.0 rise=1
-meas tran fast_off when v(FASTGATE)=1.0 rise=1
+meas tran slow_off when v(SLOWGATE)=1.0 rise=1 from=330n
+meas tran fast_off when v(FASTGATE)=1.0 rise=1 from=330n
 meas tran threshold_v find v(SLOWAC) at=slow_off
 meas tran rail_v find v(TESTRAIL) at=10n
 let tcross = 360n + (rail_v + 0.3 - threshold_v)/6e6

@@ -1,4 +1,4 @@
-.subckt bairect_comparator AC AX VOUT VDDA GND GATE WELL TIE VCTL SKIP ACTIVE IB STROBE
+.subckt bairect_comparator AC AX VOUT VDDA GND GATE WELL TIE RAILTIE VCTL SKIP ACTIVE IB STROBE
 * BIAS
 * bias diode, 10 uA input
 Xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -6,10 +6,6 @@ Xbias IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 Xrefsink ONBIAS IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 10 uA turn-on sink
 Xonsink SENSEON IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA hysteresis, which also releases the well tie soon after the pin falls
-Xonboost SENSEON IB BOOST GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* switch only
-Xboostenable BOOST ENGAGE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 17.5 uA, sets the minimum threshold
 Xoffsink SENSEOFF IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * VCTL range up to about 270 mV
@@ -26,6 +22,10 @@ Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_xhigh_po_0p35 L=7
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * matched unit
 Xref GATEBIAS GATEBIAS VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pin couples into the sense node, so the detector leads by more on a
+* faster edge, in both directions.
+* about 20 fF
+Xlead SENSEON AC sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * four units at 10 uA
 Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units for gm at 20 uA
@@ -168,13 +168,18 @@ Xtien GATE PASSIVE VOUT GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 
 Xtiep GATE PASSIVEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 
 * WELL TIE DRIVE
-* TIE is low while engaged in active mode, whatever the latch holds.
+* Both ties follow the turn-on detector alone, never the switch gate, since
+* the gate's pull-up runs from the well that the ties hold.
 * minimum logic
-Xtiea1 TIEA ENGAGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xabovep ABOVE BELOW VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+Xaboven ABOVE BELOW GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum logic
+Xtiea1 TIEA ABOVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum logic
 Xtiea2 TIEA ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum logic
-Xtiean1 TIEA ENGAGE TIEMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtiean1 TIEA ABOVE TIEMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum logic
 Xtiean2 TIEMID ACTIVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * taper of 4
@@ -185,6 +190,17 @@ Xtiebn TIEB TIEA GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 Xtiep1 TIE TIEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 * drives 0.45 pF of tie gate
 Xtien1 TIE TIEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* The rail-side tie's gate is a NAND powered from the well, so it swings to the
+* well and holds the tie off in passive mode.
+* charges 0.45 pF of tie gate in under 1 ns
+Xrailtiep1 RAILTIE BELOW WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+* same
+Xrailtiep2 RAILTIE ACTIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+* stacked pull-down
+Xrailtien1 RAILTIE BELOW RAILMID GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+* stacked pull-down
+Xrailtien2 RAILMID ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 
 * STROBE
 * A 5 V inverter on the pin trips near one NMOS threshold, a few ns ahead of

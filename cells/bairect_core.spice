@@ -7,12 +7,12 @@ xclamp ACP ACN GND bairect_nswitch
 * WELLS
 * The selectors and the comparators sense the rail on VDDA, so that only the
 * switch drains carry current into VOUT.
-xbulkp ACP VDDA WELLP TIEP bairect_bulk
-xbulkn ACN VDDA WELLN TIEN bairect_bulk
+xbulkp ACP VDDA WELLP TIEP RAILTIEP bairect_bulk
+xbulkn ACN VDDA WELLN TIEN RAILTIEN bairect_bulk
 
 * COMPARATORS
-xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP VCTL SKIP ACTIVE ICP STROBEP bairect_comparator
-xcomparatorn ACN ACP VDDA VDDA GND GATEN WELLN TIEN VCTL SKIP ACTIVE ICN STROBEN bairect_comparator
+xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP RAILTIEP VCTL SKIP ACTIVE ICP STROBEP bairect_comparator
+xcomparatorn ACN ACP VDDA VDDA GND GATEN WELLN TIEN RAILTIEN VCTL SKIP ACTIVE ICN STROBEN bairect_comparator
 
 * AMPLIFIER INPUT PAIR
 xpair PD1 PD2 FB VREF PTAIL GND bairect_pair
