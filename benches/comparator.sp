@@ -114,7 +114,9 @@ let charge_min = q_3 / 4 * 1e12
 let quiescent_full = idd_0 * 1e6
 echo "charge_max_pc = $&charge_max"
 echo "charge_min_pc = $&charge_min"
+let quiescent_side = quiescent_full / 2
 echo "quiescent_ua = $&quiescent_full"
+echo "quiescent_side_ua = $&quiescent_side"
 echo "close_drop_low_v = $&cd_0"
 
 * WELL MARGIN
@@ -134,9 +136,9 @@ let strobe_lead_low = (close_0 - strobe_low) * 1e9
 echo "strobe_lead_low_ns = $&strobe_lead_low"
 
 * SHORTEST PULSE AND TURN-OFF DELAY
-* High drive with VCTL at the top of its range, so every pulse is cut at once.
+* High drive with VCTL at 1.45 V, the lowest upper clamp of the amplifier.
 * The overshoot is the largest drop while the P gate is below 1 V.
-alter @Vctl[pwl] = [ 0 1.8 10u 1.8 ]
+alter @Vctl[pwl] = [ 0 1.45 10u 1.45 ]
 alter Vamp dc = $&peak_drive_value
 tran 0.2n 0.6u 0 0.8n uic
 let drop = v(ACP) - v(VOUT)

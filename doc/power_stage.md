@@ -6,16 +6,23 @@ The power stage is two PMOS switches from the tank pins to VOUT above a cross-co
 
 | Cell | Devices | Reason |
 |---|---|---|
-| `bairect_pswitch` | 16 x pfet_g5v0d10v5, W = 100 um, nf = 4, L = 0.5 um (1.6 mm) | 8.5 ohm at 11 mA with the gate at 0 V and the pin near 1.9 V |
-| `bairect_nswitch` | 2 x 10 x nfet_g5v0d10v5, W = 100 um, nf = 4, L = 0.5 um (1 mm a side) | 3.6 ohm with only the conducting pin (about 1.9 V) on its gate |
+| `bairect_pswitch` | one pfet_g5v0d10v5, W = 1600 um, nf = 64, L = 0.5 um | 8.5 ohm at 11 mA with the gate at 0 V and the pin near 1.9 V |
+| `bairect_nswitch` | two nfet_g5v0d10v5, W = 1000 um, nf = 40, L = 0.5 um | 3.6 ohm with only the conducting pin (about 1.9 V) on its gate |
 
-The switch is wider than the 1.2 mm of the architecture's budget table, because the 5 V PMOS runs at less than 1 V of overdrive (see the note on the switch width). Wide devices are split into 100 um instances, since the kit bins on the instance width.
+The switch is wider than the 1.2 mm of the architecture's budget table, because the 5 V PMOS runs at less than 1 V of overdrive (see the note on the switch width). The kit's models bin on the finger width (25 um here), so each wide device is one instance.
 
-## Bulk selector and well tie
+## Bulk selector and well ties
 
-`bairect_bulk` holds the cross-coupled pair (10 um each, one from the pin with its gate on the rail, one from the rail with its gate on the pin) and the well tie, 3 x 100 um from the pin to the well with its gate on TIE. The tie carries the gate driver's turn-off charge, about 3 pC in under a nanosecond, with the well less than 0.3 V below the pin.
+`bairect_bulk` holds the cross-coupled selector (10 um each), which holds the well in passive mode, and two switched ties of 300 um each:
 
-In the core the selector's rail device and the comparator's reference device are connected to VDDA, not to VOUT, so that only the switch drains carry current into VOUT. VDDA and VOUT are one node above the IP.
+| Tie | From | Gate | On while |
+|---|---|---|---|
+| pin-side | pin | TIE, VDDA logic | the turn-on detector reads the pin above the rail, in active mode |
+| rail-side | VDDA | RAILTIE, 0 V to the well | the turn-on detector reads the pin below the rail, in active mode |
+
+RAILTIE is a NAND of BELOW and ACTIVE powered from the well, so it swings to the well and holds the rail-side tie off in passive mode, when ACTIVE is low. Neither tie reads the switch gate, since the gate's pull-up runs from the well that the ties hold.
+
+In the core the selector's rail device, the rail-side tie and the comparator's reference device are connected to VDDA, not to VOUT, so that only the switch drains carry current into VOUT. VDDA and VOUT are one node above the IP.
 
 ## Comparator
 
@@ -23,7 +30,7 @@ In the core the selector's rail device and the comparator's reference device are
 
 A 5 V PMOS reference diode (1 um) on VDDA carries 2.5 uA mirrored from IB. Two 5 V PMOS sense devices have their sources on the pin and share its gate bias:
 
-- The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 46 kohm res_xhigh_po_0p35. This sets the turn-on anticipation, about -105 mV static at tt. Its sink is 10 uA, drawn from the pin only while the device conducts, and a further 10 uA is added while ENGAGE is high, which gives hysteresis and releases the well tie soon after the pin falls below the rail.
+- The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 46 kohm res_xhigh_po_0p35. This sets the turn-on anticipation, about -105 mV static at tt. Its sink is 10 uA, drawn from the pin only while the device conducts. A 20 fF MIM capacitor from the pin couples into its drain (SENSEON), so that the lead grows with the pin's slew.
 - The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current, both enabled only while the switch is on. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 10 uA load, so STOP rises when the excess falls below about 2.5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 45 to 65 mV (VCTL = 0), and VCTL = 1.8 V raises it to about 270 mV. Below about 0.8 V VCTL has no effect, and the charge per pulse falls from there to the top of the range.
 
 ### Latch, SKIP and ACTIVE
@@ -40,7 +47,11 @@ The driver is an inverter from the well to ground: 100 um of 5 V NMOS, and 300 u
 
 The charge for LIFT comes from the well, not from VDDA. The pull-down is twice the first cut's width because LIFT is pushed below ground by the pull-up's gate-drain capacitance as the switch gate falls, which keeps the pull-up on for up to 1 ns after DRIVE rises. The 100 um pull-down wins that fight.
 
-TIE is low while ENGAGE and ACTIVE are high, whatever the latch holds, so the tie stays on after an early turn-off and through a skipped half cycle. The predriver is a taper of 4/2, 16/8 and 24/12 um.
+TIE is low while the detector reads the pin above the rail (ABOVE) and ACTIVE is high, whatever the latch holds, so the pin-side tie stays on after an early turn-off and through a skipped half cycle. The predriver is a taper of 4/2, 16/8 and 24/12 um.
+
+### Strobe
+
+STROBE is the skip latch's strobe. A 5 V inverter on the pin (2 um NMOS against a 0.42 um PMOS) trips as the pin rises through about 0.8 V and is buffered to VDDA logic. It falls again as the pin falls back through the same level, before the opposite pin rises, and draws current only while the pin passes its trip point.
 
 ### Turn-off regeneration
 
@@ -48,31 +59,26 @@ Once STOP starts to rise, an NMOS on STOP steals up to 5 uA from the clamp diode
 
 ## Results
 
-All figures are from the schematic. Path resistance is from the ron bench. The comparator bench runs the core on the coil fixture at a fixed drive (2.0 V, source ramp 0.2 us) with the rail held at 1.8 V through 10 ohm and a 2 mA sink on the 2 nF capacitor. VCTL is 0 for 0.45 us and then steps to 1.0, 1.4 and 1.8 V every 0.2 us. Charge per pulse is the rail current over the last two cycles of each step. A second run at a 3.6 V drive and VCTL = 1.8 V gives the shortest pulse and the turn-on overshoot, and two extra comparators on ramps give the turn-off threshold and delay. The bench takes about one minute a corner.
+The figures below are from the schematic at tt, on the comparator bench after the well ties were changed (the bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V, VCTL stepping from 0 to 1.8 V, then a 3.6 V drive at VCTL = 1.45 V for the shortest pulse). Path resistance is from the ron bench.
 
-| Figure | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|
-| path on-resistance (ohm) | 12.08 | 11.21 | 12.56 | ron bench |
-| PMOS part (ohm) | 8.52 | 8.21 | 8.56 | ron bench |
-| NMOS part (ohm) | 3.56 | 3.00 | 4.00 | ron bench |
-| minimum turn-off threshold (mV) | 46 | 58 | 36 | comparator bench |
-| turn-off delay at 6 mV/ns (ns) | 4.72 | 4.09 | 4.52 | comparator bench |
-| charge per pulse, VCTL = 0 (pC) | 117.9 | 116.2 | 118.4 | comparator bench, drive 2.0 V |
-| charge per pulse, VCTL = 1.8 V (pC) | 73.3 | 78.9 | 69.3 | comparator bench, drive 2.0 V |
-| pin above rail when the gate reaches 0.9 V, VCTL = 0 (V) | 0.30 | 0.31 | 0.29 | comparator bench, drive 2.0 V, peak 2.2 V |
-| turn-on overshoot, drop while the gate is low (V) | 0.73 | 0.86 | 0.69 | comparator bench, drive 3.6 V, peak 5.0 to 5.2 V |
-| shortest pulse (pC) | 180 | 189 | 181 | comparator bench, drive 3.6 V, VCTL = 1.8 V |
-| reverse charge per pulse, worst step (pC) | 0 | 0 | 0.07 | comparator bench |
-| VDDA current, VCTL = 0 (uA) | 104.3 | 98.2 | 114.8 | comparator bench, both sides, includes both 10 uA bias inputs |
+| Figure | tt | Run |
+|---|---|---|
+| path on-resistance (ohm) | 12.08 | ron bench, single-instance switches |
+| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.2 / 114.7 / 94.9 / 76.3 | comparator bench |
+| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.339 | comparator bench |
+| turn-on overshoot, VCTL = 1.45 V (V) | 0.617 | comparator bench, peak 3.70 V |
+| shortest pulse, VCTL = 1.45 V (pC) | 243.6 | comparator bench, peak 3.70 V |
+| turn-off delay at 6 mV/ns (ns) | 4.39 | comparator bench |
+| well margin (mV) | -768 | comparator bench, both runs |
+| VDDA current, VCTL = 0, both sides (uA) | 79.9 | comparator bench, includes both 10 uA bias inputs |
+| strobe lead before the gate closes, peak 2.2 V / 3.7 V (ns) | 5.60 / 4.60 | comparator bench |
 
-VCTL maps the charge per pulse from about 1.0 V (no effect below) to 1.8 V. At tt the steps read 117.6 pC at 1.0 V, 97.5 pC at 1.4 V and 73.3 pC at 1.8 V.
-
-The turn-off figures of the first cut (3.4 ns at tt and 1.3 ns at ss_cold) were taken before the test comparators' bias had settled from the uic start. With the ramps started once the bias has settled, the first cut reads 4.3 ns at tt (scratch delay deck of one comparator with its switch and bulk cell, schematic), so the delay has not improved yet.
+In the rectifier bench at tt, 2.6 V and 2 mA (schematic, old amplifier and skip blocks) the rail regulated to about 12 us and then fell to 1.31 V by 19 us. The run printed rail_offset_mv = -890, efficiency_pct = 65.2, reverse_pct = 7.5, quiescent_ua = 278 and well_margin_mv = -1059. The collapse has not been analysed yet.
 
 ## Open issues
 
-- Turn-on is still late. The pin is 0.3 V above the rail when the gate reaches 0.9 V at a 2.2 V peak, and 0.7 to 0.9 V at a 5 V peak, against the 0.2 V target. The detector trips about 1.5 ns after the crossing at 0.135 V/ns and 0.9 ns at 0.35 V/ns, and logic and gate add about 1.4 ns. With a fixed delay no static anticipation meets both ends, so the detector's delay must roughly halve before the anticipation is retuned.
-- The turn-off delay is 4 to 4.7 ns against 1.5 ns at ss_cold. Most of it is STOP rising through the latch's set threshold while the sensed current falls at about 3 uA/ns, and the regeneration only acts once STOP is near that threshold. The shortest pulse (180 to 190 pC at a 5 V peak) follows from this delay at about 25 mA of tank current.
-- The VDDA current is still about 50 uA a side against 25 uA. The pull-up's gate charge has moved to the well, but the well recharge after the falling-edge droop (about 18 uA) and the well tie's gate charge (about 11 uA) remain. A VDDA-side well switch that is on whenever the pin is below the rail, driven from a well-domain level shifter on ENGAGE, would return the junction charge to VDDA on the rising edge instead of losing it.
-- The passive start does not reach the 1.45 V it needs. A scratch run of the core alone at tt (ACTIVE low, VDDA on the rail, coil fixture leveled to a 2.6 V peak, 1.8 kohm and 2 nF from rest, schematic) has the rail at 1.33 V after 12 us and still falling, with the switch gate swinging 0.43 V below the rail. Passive mode and SKIP have no project bench yet.
-- The drive for a 2.6 V peak at 2 mA is not settled yet. At a 2.0 V drive even VCTL = 1.8 V delivers 73 pC a pulse, about the 74 pC that 2 mA takes.
+- The pin-side tie is released about 5 ns after the falling crossing, which leaves the well near the falling pin (see the note on the tie release). This is the largest open item and the likely start of the collapse at tt.
+- Turn-on is still late. The detector's delay must roughly halve before the anticipation is retuned, and the 20 fF lead capacitor has not been tuned against the 2.2 V peak.
+- The turn-off delay is 4.4 ns against 1.5 ns, so the shortest pulse is set by the turn-off detector, not by the driver.
+- The detectors are still biased through the whole cycle, at about 40 uA a side from VDDA.
+- The passive start does not reach the 1.45 V it needs (scratch run of the first circuit's core at tt).
