@@ -22,10 +22,6 @@ Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_xhigh_po_0p35 L=7
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * matched unit
 Xref GATEBIAS GATEBIAS VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The pin couples into the sense node, so the detector leads by more on a
-* faster edge, in both directions.
-* about 20 fF
-Xlead SENSEON AC sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * four units at 10 uA
 Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units for gm at 20 uA
@@ -137,18 +133,24 @@ Xpassoff PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=1
 Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 
 * PULL-UP LEVEL SHIFTER
-* LIFT is pulled down from ON2, a stage ahead of the pull-down, so the pull-up
-* leads at turn-off, and its charge comes from the well, not from VDDA. Its
-* pull-up path has a device on ON2 as well, which is off at turn-off because
-* the well is then within a threshold of VDDA, so nothing fights the NMOS.
+* LIFT falls only once DRIVE is low and rises as soon as ON2 falls, so the
+* pull-up and the pull-down never conduct together. A fight between them draws
+* tens of mA from the well, which the ties cannot replace within the edge. Its
+* charge comes from the well, not from VDDA.
 * discharges the 0.45 pF pull-up gate at turn-off
-Xliftn LIFT ON2 GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4
+Xliftn LIFT ON2 LIFTLOW GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4
+* waits for the pull-down to release
+Xliftwait LIFTLOW DRIVEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+* minimum logic
+Xdrivebp DRIVEB DRIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum logic
+Xdrivebn DRIVEB DRIVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * charges the pull-up gate against its Miller kick at turn-on
 Xliftp LIFTMID LIFTB WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=62.4 ps=93.6
 * same width as its series partner
 Xliftcut LIFT ON2 LIFTMID WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=62.4 ps=93.6
 * minimum 5 V
-Xliftbn LIFTB DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+Xliftbn LIFTB ON1 GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * weak, loses to the NMOS
 Xliftbp LIFTB LIFT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -192,13 +194,18 @@ Xtiep1 TIE TIEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.
 Xtien1 TIE TIEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * The rail-side tie's gate is a NAND powered from the well, so it swings to the
-* well and holds the tie off in passive mode.
+* well and holds the tie off in passive mode. BELOW itself is too weak for its
+* 40 um of gate, so RAILON is a buffered copy.
+* drives 40 um of 5 V gate
+Xrailonp RAILON ABOVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* drives 40 um of 5 V gate
+Xrailonn RAILON ABOVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * charges 0.45 pF of tie gate in under 1 ns
-Xrailtiep1 RAILTIE BELOW WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+Xrailtiep1 RAILTIE RAILON WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 * same
 Xrailtiep2 RAILTIE ACTIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 * stacked pull-down
-Xrailtien1 RAILTIE BELOW RAILMID GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+Xrailtien1 RAILTIE RAILON RAILMID GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 * stacked pull-down
 Xrailtien2 RAILMID ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 

@@ -30,7 +30,7 @@ In the core the selector's rail device, the rail-side tie and the comparator's r
 
 A 5 V PMOS reference diode (1 um) on VDDA carries 2.5 uA mirrored from IB. Two 5 V PMOS sense devices have their sources on the pin and share its gate bias:
 
-- The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 46 kohm res_xhigh_po_0p35. This sets the turn-on anticipation, about -105 mV static at tt. Its sink is 10 uA, drawn from the pin only while the device conducts. A 20 fF MIM capacitor from the pin couples into its drain (SENSEON), so that the lead grows with the pin's slew.
+- The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 46 kohm res_xhigh_po_0p35. This sets the turn-on anticipation, about -105 mV static at tt. Its sink is 10 uA, drawn from the pin only while the device conducts. Its drain (SENSEON) is read by a 5 V inverter (BELOW), and ABOVE is its 1.8 V complement.
 - The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current, both enabled only while the switch is on. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 10 uA load, so STOP rises when the excess falls below about 2.5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 45 to 65 mV (VCTL = 0), and VCTL = 1.8 V raises it to about 270 mV. Below about 0.8 V VCTL has no effect, and the charge per pulse falls from there to the top of the range.
 
 ### Latch, SKIP and ACTIVE
@@ -41,13 +41,13 @@ ENGAGE is the turn-on detector or the switch already on (gate below about 0.9 V)
 
 The driver is an inverter from the well to ground: 100 um of 5 V NMOS, and 300 um of 5 V PMOS in series with a 300 um PMOS that is switched off in passive mode. The pull-down is driven from the VDDA predriver (DRIVE). The pull-up's gate (LIFT) swings from 0 V to the well, so the pull-up can be turned off whatever the pin voltage:
 
-- LIFT is pulled down by 30 um of 5 V NMOS from ON2, one predriver stage ahead of DRIVE, so the pull-up leads at turn-off.
-- LIFT is pulled up to the well by 60 um of 5 V PMOS (gate LIFTB) in series with 60 um on ON2. At turn-off the well is within a threshold of VDDA, so the device on ON2 is already off and nothing fights the pull-down of LIFT.
-- LIFTB is a small cross-coupled half (8 um NMOS from DRIVE, 2 um PMOS from the well), which holds the pull-up path open while the switch is off with the pin far above the rail.
+- LIFT is pulled down by 30 um of 5 V NMOS on ON2 in series with 20 um on DRIVEB, so it falls only once DRIVE is low.
+- LIFT is pulled up to the well by 60 um of 5 V PMOS (gate LIFTB) in series with 60 um on ON2, so it rises as soon as ON2 falls, one stage before DRIVE rises.
+- LIFTB is a small cross-coupled half (8 um NMOS from ON1, 2 um PMOS from the well), which holds the pull-up path open while the switch is off with the pin far above the rail.
 
-The charge for LIFT comes from the well, not from VDDA. The pull-down is twice the first cut's width because LIFT is pushed below ground by the pull-up's gate-drain capacitance as the switch gate falls, which keeps the pull-up on for up to 1 ns after DRIVE rises. The 100 um pull-down wins that fight.
+The pull-up and the pull-down therefore never conduct together. In the first cut LIFT fell one stage ahead of DRIVE, and the fight drew tens of mA from the well within the edge (see the note on the well collapse). The charge for LIFT comes from the well, not from VDDA.
 
-TIE is low while the detector reads the pin above the rail (ABOVE) and ACTIVE is high, whatever the latch holds, so the pin-side tie stays on after an early turn-off and through a skipped half cycle. The predriver is a taper of 4/2, 16/8 and 24/12 um.
+TIE is low while the detector reads the pin above the rail (ABOVE) and ACTIVE is high, whatever the latch holds, so the pin-side tie stays on after an early turn-off and through a skipped half cycle. RAILTIE is the well-domain NAND of RAILON (a 6/3 um buffer of BELOW, since BELOW cannot drive 40 um of 5 V gate quickly) and ACTIVE. The predriver is a taper of 4/2, 16/8 and 24/12 um.
 
 ### Strobe
 
