@@ -1,16 +1,30 @@
 # Pin-side well tie released late on the falling edge
 
-The well ties were moved off the switch gate, so that both follow the turn-on detector alone: the pin-side tie is on while the detector reads the pin above the rail, and the rail-side tie while it reads the pin below. The comparator bench at tt (schematic) then gives a well margin of -764 mV against the -300 mV row.
+The well ties were moved off the switch gate, so that both follow the turn-on detector alone: the pin-side tie is on while the detector reads the pin above the rail, and the rail-side tie while it reads the pin below. The well margin on the comparator bench then stays far below the -300 mV row.
 
 ## Cause
 
-The detector releases far too late as the pin falls. In a scratch copy of the comparator bench at tt (drive 2.0 V, peak 2.2 V, schematic) the pin crossed the rail at 469 ns, but BELOW rose only at about 474.5 ns, with the pin near 1.0 V. Until then the pin-side tie held the well on the falling pin (1.11 V against the 1.80 V rail). Once BELOW rose, the rail-side tie recharged the well to the rail within about 1 ns.
+The detector releases too late as the pin falls. In a scratch copy of the comparator bench at tt (drive 2.0 V, peak 2.2 V, schematic, with the 20 fF lead capacitor and BELOW driving the rail-side tie's NAND directly) the pin crossed the rail at 469 ns, but BELOW rose only at about 474.5 ns, with the pin near 1.0 V. Until then the pin-side tie held the well on the falling pin (1.11 V against the 1.80 V rail).
 
-- While the sense device conducts, its drain (SENSEON) sits at the pin, so on the falling edge it has to fall from about 1.7 V to the 0.9 V trip point of BELOW.
-- The only current that pulls it down is the 10 uA sink, plus the coupling of the 20 fF lead capacitor, which at best makes SENSEON follow the pin and gives no gain.
+- While the sense device conducts, its drain (SENSEON) sits at the pin. On the falling edge it has to fall from about 1.7 V to the 0.9 V trip point of BELOW, pulled only by the 10 uA sink.
+- A lead capacitor from the pin into SENSEON adds to the node and gives no gain, since it can at best make SENSEON follow the pin.
+- BELOW, a 1 um 5 V inverter, also drove 40 um of 5 V gate in the rail-side tie's NAND, which took about 2 ns.
 
-A 20 uA sink enabled while the detector reads above (released near the crossing) made no difference (-753 mV at tt, same bench) and raised the VDDA figure from 87 to 168 uA, so it was removed.
+## Fix so far
 
-## Fix, not yet made
+- The lead capacitor is removed and the NAND is driven from RAILON, a 6/3 um buffer. The bench's well margin at tt went from -768 to -620 mV, and the worst case moved to the falling edge at the 3.7 V peak of the shortest-pulse run, where the pin falls at about 0.35 V/ns.
+- With SENSEON now falling within about 1 ns of the pin passing the detector's threshold, the release still comes with the pin about 0.6 V below the rail at that slew.
 
-The release must come within about 0.5 ns of the falling crossing at a 4.5 V peak. The sense node needs a small swing near its trip point, in the same way as the turn-off path (a clamp diode and a mirror against a small load), and that clamp must be current-limited so that the sense device does not draw hundreds of uA from a pin several volts above the rail.
+## Attempts that did not work
+
+| Change | Well margin, tt | Other effect |
+|---|---|---|
+| 20 uA more sink while the detector reads above | -753 mV | VDDA current 87 to 168 uA |
+| release detector at about 4x the reference density, with a latch that releases the pin-side tie once the pin falls back below it | -748 mV | VDDA current 224 uA, because the rail-side tie was on at turn-off and the gate charge came from VDDA |
+| sense current through a cascode on VDDA into a low-threshold diode, mirrored against 10 uA | no result | the cascode's cap left the diode below the trip current, so the switch never turned on |
+
+All runs are the comparator bench at tt, schematic.
+
+## Next step
+
+The release must come within about 0.3 ns of the falling crossing at a 4.5 V peak, so the detector needs a node that swings a few hundred mV at most and a sense current that stays bounded when the pin is several volts above the rail. The cascode needs a gate above VDDA for that, which the core does not have yet.

@@ -31,7 +31,7 @@ In the core the selector's rail device, the rail-side tie and the comparator's r
 A 5 V PMOS reference diode (1 um) on VDDA carries 2.5 uA mirrored from IB. Two 5 V PMOS sense devices have their sources on the pin and share its gate bias:
 
 - The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 46 kohm res_xhigh_po_0p35. This sets the turn-on anticipation, about -105 mV static at tt. Its sink is 10 uA, drawn from the pin only while the device conducts. Its drain (SENSEON) is read by a 5 V inverter (BELOW), and ABOVE is its 1.8 V complement.
-- The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current, both enabled only while the switch is on. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 10 uA load, so STOP rises when the excess falls below about 2.5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 45 to 65 mV (VCTL = 0), and VCTL = 1.8 V raises it to about 270 mV. Below about 0.8 V VCTL has no effect, and the charge per pulse falls from there to the top of the range.
+- The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current, both enabled only while the switch is on. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 10 uA load, so STOP rises when the excess falls below about 2.5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 45 to 65 mV (VCTL = 0), and VCTL = 1.8 V raises it to about 270 mV. Below about 0.8 V VCTL has little effect, and the charge per pulse falls from there to the top of the range.
 
 ### Latch, SKIP and ACTIVE
 
@@ -59,26 +59,37 @@ Once STOP starts to rise, an NMOS on STOP steals up to 5 uA from the clamp diode
 
 ## Results
 
-The figures below are from the schematic at tt, on the comparator bench after the well ties were changed (the bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V, VCTL stepping from 0 to 1.8 V, then a 3.6 V drive at VCTL = 1.45 V for the shortest pulse). Path resistance is from the ron bench.
+Comparator and ron bench figures are from the schematic, on the cells of this branch. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then at a 3.6 V drive with VCTL at 1.45 V for the shortest pulse. At 1.45 V the pulses still load the tank, so that run's peak is 3.5 to 3.7 V rather than 5 V.
 
-| Figure | tt | Run |
-|---|---|---|
-| path on-resistance (ohm) | 12.08 | ron bench, single-instance switches |
-| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.2 / 114.7 / 94.9 / 76.3 | comparator bench |
-| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.339 | comparator bench |
-| turn-on overshoot, VCTL = 1.45 V (V) | 0.617 | comparator bench, peak 3.70 V |
-| shortest pulse, VCTL = 1.45 V (pC) | 243.6 | comparator bench, peak 3.70 V |
-| turn-off delay at 6 mV/ns (ns) | 4.39 | comparator bench |
-| well margin (mV) | -768 | comparator bench, both runs |
-| VDDA current, VCTL = 0, both sides (uA) | 79.9 | comparator bench, includes both 10 uA bias inputs |
-| strobe lead before the gate closes, peak 2.2 V / 3.7 V (ns) | 5.60 / 4.60 | comparator bench |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| path on-resistance (ohm) | 12.08 | 11.21 | 12.56 |
+| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 120.2 / 117.0 / 92.1 / 71.2 | 118.5 / 119.8 / 98.2 / 77.4 | 120.5 / 112.4 / 84.8 / 64.6 |
+| minimum turn-off threshold (mV) | 47 | 58 | 37 |
+| turn-off delay at 6 mV/ns (ns) | 4.58 | 4.64 | 4.45 |
+| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.224 | 0.185 | 0.176 |
+| turn-on overshoot, VCTL = 1.45 V (V) | 0.454 | 0.513 | 0.426 |
+| shortest pulse, VCTL = 1.45 V (pC) | 249.3 | 253.7 | 243.7 |
+| well margin (mV) | -620 | -672 | -634 |
+| VDDA current, VCTL = 0, per side (uA) | 53.2 | 51.2 | 60.0 |
+| strobe lead before the gate closes, peak 2.2 V / 3.6 V (ns) | 5.03 / 3.56 | 4.15 / 3.34 | 5.26 / 3.19 |
 
-In the rectifier bench at tt, 2.6 V and 2 mA (schematic, old amplifier and skip blocks) the rail regulated to about 12 us and then fell to 1.31 V by 19 us. The run printed rail_offset_mv = -890, efficiency_pct = 65.2, reverse_pct = 7.5, quiescent_ua = 278 and well_margin_mv = -1059. The collapse has not been analysed yet.
+The VDDA current per side is half of the bench's VDDA current, which includes the 10 uA bias input of each side.
+
+The whole circuit (rectifier bench, schematic, with the first cut's amplifier and skip blocks) gives:
+
+| Corner, condition | Rail (mV) | Efficiency (%) | Reverse (%) | Quiescent (uA) | Well margin (mV) |
+|---|---|---|---|---|---|
+| tt, 2.6 V, 2 mA | collapse at 7.58 us | | | | |
+| ff_hot, 2.6 V, 2 mA | -27.6 | 79.9 | 0 | 134.0 | -491 |
+| ss_cold, 2.6 V, 2 mA | -23.2 | 80.7 | 0 | 118.9 | -559 |
+| tt, 4.5 V, 0.1 mA | +51.0 | 30.5 | 0.29 | 95.6 | -634 |
+| ff_hot, 4.5 V, 0.1 mA | +46.7 | 27.3 | 0.33 | 109.9 | -614 |
 
 ## Open issues
 
-- The pin-side tie is released about 5 ns after the falling crossing, which leaves the well near the falling pin (see the note on the tie release). This is the largest open item and the likely start of the collapse at tt.
-- Turn-on is still late. The detector's delay must roughly halve before the anticipation is retuned, and the 20 fF lead capacitor has not been tuned against the 2.2 V peak.
-- The turn-off delay is 4.4 ns against 1.5 ns, so the shortest pulse is set by the turn-off detector, not by the driver.
-- The detectors are still biased through the whole cycle, at about 40 uA a side from VDDA.
+- The rail collapses at tt at 2.6 V and 2 mA (see the note on the well collapse). A higher minimum turn-off threshold removes that trigger but moves the collapse to other corners and defeats the ron bench.
+- The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge (see the note on the tie release).
+- Turn-on is late (0.43 to 0.51 V of overshoot) and the turn-off delay is 4.5 ns against 1.5 ns, so the shortest pulse is set by the turn-off detector, not by the driver.
+- The detectors are still biased through the whole cycle, at 51 to 60 uA a side from VDDA.
 - The passive start does not reach the 1.45 V it needs (scratch run of the first circuit's core at tt).
