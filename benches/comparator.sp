@@ -50,6 +50,7 @@ Rref vref_source VREF 10k
 * turn-off threshold, one at 6 mV/ns and one at 1 mV/ns. The slow one gives
 * the threshold (within about 2 mV), the fast one the delay.
 Vtestrail TESTRAIL 0 {vdd}
+* The second rearm clears any latch state left by the uic start.
 Vtestax testax_source 0 PWL(0 3 20n 3 21n 0 300n 0 301n 3 320n 3 321n 0)
 Rtestax testax_source TESTAX 1k
 Itestbias TESTRAIL TESTIB 10u
@@ -158,6 +159,7 @@ let marginp = v(xcore.WELLP) - highp
 let marginn = v(xcore.WELLN) - highn
 meas tran wm_short_p min marginp from=0.25u to=0.6u
 meas tran wm_short_n min marginn from=0.25u to=0.6u
+* The map run's measures are in the first plot.
 let wm_map = (tran1.wm_map_p + tran1.wm_map_n - abs(tran1.wm_map_p - tran1.wm_map_n)) / 2
 let wm_short = (wm_short_p + wm_short_n - abs(wm_short_p - wm_short_n)) / 2
 let well_margin = (wm_map + wm_short - abs(wm_map - wm_short)) / 2 * 1e3
