@@ -1,13 +1,31 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending clean
+.PHONY: all sim test pytest signoff pending clean drives startup-grid passive-rail review-dr3 crossings
 
 all: test
 
 # Main job: the rectifier at typical, 2.6 V tank peak, 2 mA
 sim:
 	signoff sim signoff/bairect.toml rectifier --corner tt --at tank_peak=2.6 --at load_current=2e-3
+
+# Typed drives, 27 leveled runs of about 3.5 CPU-minutes each
+drives:
+	$(PYTHON) benches/drives.py --force
+
+# Outside CI, results under runs/
+startup-grid:
+	$(PYTHON) benches/drives.py --grid --force
+	$(PYTHON) benches/startup_grid.py --force
+
+passive-rail:
+	$(PYTHON) benches/passive_rail.py --force
+
+review-dr3:
+	$(PYTHON) benches/review_dr3.py
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

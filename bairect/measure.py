@@ -173,6 +173,13 @@ def well_margin_mv(time, wellp, welln, acp, acn, vout, edges):
     return 1000 * min(margin_p.min(), margin_n.min())
 
 
+def drive_v(time, amp, edges):
+    mean = window_mean(time, amp, edges[0], edges[-1])
+    if mean <= 0:
+        raise MeasurementError(f"mean leveler amplitude {mean:.4e} V is not positive")
+    return float(mean)
+
+
 def settle_pct(time, amp, edges):
     samples = np.interp(window_times(time, edges[0], edges[-1]), time, amp)
     mean = window_mean(time, amp, edges[0], edges[-1])

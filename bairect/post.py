@@ -34,6 +34,7 @@ def rectifier(record, meta):
         "rail_max_v": measure.rail_max_v(vout),
         "well_margin_mv": measure.well_margin_mv(time, record["wellp"], record["welln"], acp, acn, vout, edges),
         "settle_pct": measure.settle_pct(time, record["amp"], edges),
+        "drive_v": measure.drive_v(time, record["amp"], edges),
     }
 
 
@@ -48,6 +49,22 @@ def startup(record, meta):
         "rail_max_v": measure.rail_max_v(vout),
         "rail_2us_v": measure.rail_at_v(time, vout, frequency, onset + SLOPE_DELAY),
         "rail_slope_2us_v_per_us": measure.rail_slope_v_per_us(time, vout, frequency, onset + SLOPE_DELAY),
+    }
+
+
+# ACTIVE is held low, so the rail settles at its passive level. The drift is
+# the change of the mean rail over the last 54 cycles against the 54 before.
+def passive(record, meta):
+    time, vout = record.time, record["vout"]
+    frequency = meta["frequency"]
+    final = measure.last_cycles(time, frequency, FINAL_CYCLES)
+    before = measure.cycle_edges(time, frequency, final[0] - FINAL_CYCLES / frequency, final[0])
+    rail = measure.window_mean(time, vout, final[0], final[-1])
+    return {
+        "passive_rail_v": rail,
+        "passive_drift_mv": 1000 * (rail - measure.window_mean(time, vout, before[0], before[-1])),
+        "passive_tank_peak_v": measure.tank_peak_v(time, record["acp"], record["acn"], final),
+        "hold_ua": 1e6 * measure.window_mean(time, record["ihold"], final[0], final[-1]),
     }
 
 
@@ -76,7 +93,8 @@ def line(record, meta):
     }
 
 
-BENCHES = {"rectifier": rectifier, "startup": startup, "loadstep": loadstep, "mismatch": mismatch, "line": line}
+BENCHES = {"rectifier": rectifier, "startup": startup, "passive": passive, "loadstep": loadstep, "mismatch": mismatch,
+           "line": line}
 
 
 # COMMAND LINE

@@ -27,9 +27,10 @@ Rfloatn ACN 0 1g
 * decay_tau, so that it follows every half cycle's peak, and a 1 us low-pass
 * averages it. An exponential decay over the half period (half_period) leaves
 * the detector's mean at droop times the peak, so the average is divided by
-* droop. Its error is integrated into AMP with time constant tau and a bounded
-* rate. After time freeze the amplitude holds.
-.subckt bairect_leveler ACP ACN AMP TARGET params: start=1 tau=4u rate=0.2e6 freeze=1 decay_tau=0.3u
+* droop. AMP is the starting amplitude on node START plus a trim, into which
+* the error is integrated with time constant tau and a bounded rate while
+* ENABLE is high (1 V).
+.subckt bairect_leveler ACP ACN AMP TARGET START ENABLE params: tau=4u rate=0.2e6 decay_tau=0.3u
 .param half_period={0.5/13.56e6}
 .param droop={decay_tau/half_period*(1 - exp(-half_period/decay_tau))}
 Bcharge 0 peak I = 10e-3*max(abs(V(ACP,ACN)) - V(peak), 0)
@@ -38,7 +39,8 @@ Rdecay peak 0 {decay_tau/10p}
 Raverage peak average 100k
 Caverage average 0 10p
 
-Bintegrate 0 AMP I = time < freeze ? max(min(V(AMP)*(V(TARGET) - V(average)/droop)/(V(TARGET)*tau), rate), -rate) : 0
-Camp AMP 0 1 ic={start}
-Rhold AMP 0 1t
+Bintegrate 0 trim I = V(ENABLE) > 0.5 ? max(min(V(AMP)*(V(TARGET) - V(average)/droop)/(V(TARGET)*tau), rate), -rate) : 0
+Ctrim trim 0 1 ic=0
+Rtrim trim 0 1t
+Bamp AMP 0 V = V(START) + V(trim)
 .ends

@@ -1,12 +1,49 @@
 * WHOLE-CIRCUIT HARNESS
 * Coil fixture and leveler, pin current sense, the IP, the rail capacitor, the
-* reference and the bias current. Decks set cpin, ramp, a_start, freeze and
-* rail_start, drive node target and hang their load on node rail.
+* reference and the bias current. Decks set cpin, ramp, hold, freeze,
+* rail_start, typed, drive_peak and drive_load, drive node target and hang
+* their load on node rail. A deck that steps the tank peak sets step_peak and
+* step_at as well.
 .include coil.spice
+.include drives.spice
 .include ../cells/bairect.spice
 
+* DRIVE
+* The starting amplitude is typed in drives.spice for each corner and for the
+* condition (drive_peak, drive_load), and the corner is told by its
+* temperature, the one corner setting a deck can read. A condition missing
+* from the table gives 0 V, which the decks refuse. With typed=0 the start is
+* estimated from a 330 ohm Norton source and an open-circuit gain of 2.32,
+* with the tank loaded by the rail power at 72% efficiency, for the drive
+* generator's own leveled runs.
+.param step_peak={drive_peak} step_at=1
+.param drive_cold={drive_ss_cold(drive_peak, drive_load)}
+.param drive_typical={drive_tt(drive_peak, drive_load)}
+.param drive_hot={drive_ff_hot(drive_peak, drive_load)}
+.param step_cold={drive_ss_cold(step_peak, drive_load)}
+.param step_typical={drive_tt(step_peak, drive_load)}
+.param step_hot={drive_ff_hot(step_peak, drive_load)}
+.param drive_power={1.8*(drive_load + 1e-4)/0.72}
+.param drive_estimate={drive_peak*(1 + 330*2*drive_power/(drive_peak*drive_peak))/2.32}
+Bstart start 0 V = {typed} == 0 ? {drive_estimate} :
++ time < {step_at} ? (temper < -10 ? {drive_cold} : (temper > 50 ? {drive_hot} : {drive_typical})) :
++ (temper < -10 ? {step_cold} : (temper > 50 ? {step_hot} : {step_typical}))
+
+* SETTLING
+* Node settled counts microseconds (1 V/us) from the first time after hold
+* that the rail reaches arm_level, and keeps counting. The leveler trims a
+* typed drive only from trim_delay later until freeze. The tank peak stays
+* far below its target while the preset rail recovers from the drive ramp, so
+* the trim waits until its 1 us average has forgotten that, or it winds up by
+* several percent. Decks stop a run at a count that covers the window.
+.param arm_level=1.79 trim_delay=1.5
+Bsettled 0 settled I = V(settled) > 1e-3 || (time > {hold} && V(rail) > {arm_level}) ? 1e-6 : 0
+Csettled settled 0 1p ic=0
+Rsettled settled 0 1t
+Benable enable 0 V = time < {freeze} && ({typed} == 0 || V(settled) > {trim_delay}) ? 1 : 0
+
 Xcoil tankp tankn amp bairect_coil cpin={cpin} ramp={ramp}
-Xleveler tankp tankn amp target bairect_leveler start={a_start} freeze={freeze}
+Xleveler tankp tankn amp target start enable bairect_leveler
 
 * pin current sense
 Vacp tankp ACP 0

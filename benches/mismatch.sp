@@ -2,19 +2,18 @@ Bairect mismatch bench
 .include harness.spice
 
 * CONDITIONS
-* Fixed drive for the tank peak at typical, preset rail, no leveler, so the
-* rail moves only with the sample's mismatch.
-.param tank_peak=2.6 load_current=1e-3
-.param cpin=3p ramp=1u rail_start=1.8 freeze=0
-.param tank_power={1.8*(load_current + 1e-4)/0.72}
-.param a_start={tank_peak*(1 + 330*2*tank_power/(tank_peak*tank_peak))/2.32}
+* Typed drive for the tank peak at the corner, preset rail, no leveler, so
+* the rail moves only with the sample's mismatch.
+.param tank_peak=2.6 load_current=1e-3 typed=1
+.param drive_peak={tank_peak} drive_load={load_current}
+.param cpin=3p ramp=1u rail_start=1.8 hold=0 freeze=0
 
 Vtarget target 0 {tank_peak}
 Vload rail loadsense 0
 Iload loadsense 0 pwl(0 0 3u {load_current})
 
 .csparam stop_time=12u
-.save v(acp) v(acn) v(vout) v(amp) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
+.save v(acp) v(acn) v(vout) v(amp) v(start) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
 .control
 set num_threads=1
@@ -31,7 +30,11 @@ let iacn = i(vacn)
 let iout = i(vout)
 let iload = i(vload)
 let ivdda = i(vvdda)
-wrdata record.txt acp acn vout iacp iacn iout iload ivdda amp
+if vecmin(v(start)) <= 0
+  echo "error: no typed drive for this corner and condition, rerun make drives"
+else
+  wrdata record.txt acp acn vout iacp iacn iout iload ivdda amp
+end
 
 let window_start = stop_time - 54/13.56e6
 echo "frequency 13.56e6" > meta.txt

@@ -141,6 +141,9 @@ class Rectifier:
     def reverse_pct(self):
         return 100 * self.reverse_charge / self.forward_charge
 
+    def drive_v(self):
+        return 1.2 + 1e-3 * (self.window_start + self.window_stop) / self.stop
+
     def settle_pct(self):
         low, high = (1.2 + 2e-3 * t / self.stop for t in (self.window_start, self.window_stop))
         return 100 * (high - low) / ((high + low) / 2)

@@ -53,6 +53,7 @@ def test_rectifier(tmp_path):
         "rail_max_v": 1.817,
         "well_margin_mv": -100.0,
         "settle_pct": rectifier.settle_pct(),
+        "drive_v": rectifier.drive_v(),
     }, rel=2e-4, abs=1e-4)
 
 
@@ -87,6 +88,63 @@ def test_startup(tmp_path):
     assert printed["rail_max_v"] == pytest.approx(final, abs=1e-4)
     assert printed["rail_2us_v"] == pytest.approx(cycle_mean, abs=1e-5)
     assert printed["rail_slope_2us_v_per_us"] == pytest.approx(final / 3 * np.exp(-2 / 3), rel=0.01)
+
+
+def passive_record(folder, stop=20e-6):
+    time = variable_time(stop, 0.1e-9, 1e-9, seed=23, extra=list(np.arange(0, stop, PERIOD / 4)))
+    differential = 3.0 * np.sin(2 * np.pi * FREQUENCY * time)
+    write_record(folder, {
+        "time": time,
+        "acp": np.maximum(differential, 0),
+        "acn": np.maximum(-differential, 0),
+        "vout": 1.5 + 0.1 * (time > stop - 54 * PERIOD) + 0.02 * np.sin(2 * np.pi * FREQUENCY * time),
+        "ihold": np.full_like(time, 4e-6),
+    })
+    write_meta(folder, {"frequency": FREQUENCY})
+
+
+def test_passive(tmp_path):
+    passive_record(tmp_path)
+    assert figures(run("passive", tmp_path)) == pytest.approx({
+        "passive_rail_v": 1.6, "passive_drift_mv": 100.0, "passive_tank_peak_v": 3.0, "hold_ua": 4.0}, abs=0.01)
+
+
+def test_passive_without_hold_current_fails(tmp_path):
+    passive_record(tmp_path)
+    path = tmp_path / "record.txt"
+    path.write_text(path.read_text().replace("ihold", "iheld", 1))
+    assert_fails(run("passive", tmp_path), "no column 'ihold'")
+
+
+def test_passive_garbled_record_fails(tmp_path):
+    passive_record(tmp_path)
+    path = tmp_path / "record.txt"
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2] + "Warning: singular matrix\n" + text[len(text) // 2:])
+    assert_fails(run("passive", tmp_path), "values|not numeric")
+
+
+def test_passive_too_short_fails(tmp_path):
+    passive_record(tmp_path, stop=100 * PERIOD)
+    assert_fails(run("passive", tmp_path), "too short")
+
+
+def test_drive_without_amplitude_fails(tmp_path):
+    rectifier = Rectifier()
+    columns = rectifier.columns()
+    del columns["amp"]
+    write_record(tmp_path, columns)
+    write_meta(tmp_path, rectifier.meta())
+    assert_fails(run("rectifier", tmp_path), "no column 'amp'")
+
+
+def test_drive_of_dead_leveler_fails(tmp_path):
+    rectifier = Rectifier()
+    columns = rectifier.columns()
+    columns["amp"] = np.zeros_like(columns["amp"])
+    write_record(tmp_path, columns)
+    write_meta(tmp_path, rectifier.meta())
+    assert_fails(run("rectifier", tmp_path), "amplitude")
 
 
 def averaged_ring_extreme(size, ratio, frequency, width=1e-6):

@@ -1,0 +1,68 @@
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from simulate import CORNERS, ROOT, command, cpu_s, figures, simulate
+
+RECORD = ROOT / "runs" / "startup_grid.txt"
+BUILD = ROOT / "build" / "startup_grid"
+
+PEAKS = [2.6, 3.5, 4.5]  # V
+LOADS = [1e-4, 1e-3, 2e-3]  # A at 1.8 V, as a resistor
+SHOWN = ["rise_us", "final_offset_mv", "rail_max_v", "onset_peak_v", "run_us", "after_ready_us"]
+
+
+def start(corner, peak, load, force):
+    at = {"tank_peak": peak, "load_current": load}
+    out = simulate("startup", corner, at, BUILD / corner / f"peak{peak:g}_load{load:g}", force)
+    values, error = figures(out, "startup", corner)
+    return {"corner": corner, "peak": peak, "load": load, "values": values, "error": error, "cpu_s": cpu_s(out),
+            "command": " ".join(command("startup", corner, at, out))}
+
+
+def verdict(values):
+    if values is None:
+        return "failed"
+    if values.get("after_ready_us", 0) < 10:
+        return "no READY"
+    return "regulated" if abs(values["final_offset_mv"]) <= 40 else "off"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Start-up from rest over tank peak and resistive load")
+    parser.add_argument("--corner", default=",".join(CORNERS))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--force", action="store_true", help="simulate again where a run is already in build/")
+    arguments = parser.parse_args()
+
+    jobs = [(corner, peak, load) for corner in arguments.corner.split(",") for peak in PEAKS for load in LOADS]
+    started = time.time()
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(lambda job: start(*job, arguments.force), jobs))
+
+    lines = ["# Start-up from rest at the typed drive, written by benches/startup_grid.py.",
+             "# Made by: python3 benches/startup_grid.py " + " ".join(sys.argv[1:]),
+             "# A run stops 10 us after READY with soft start over, or at 40 us.",
+             " ".join(f"{name:>15}" for name in ["corner", "tank_peak", "load_current", "verdict"] + SHOWN + ["cpu_s"])]
+    for result in results:
+        values = result["values"] or {}
+        cells = [f"{values[name]:15.4g}" if name in values else f"{'-':>15}" for name in SHOWN]
+        lines.append(f"{result['corner']:>15} {result['peak']:>15g} {result['load']:>15g} {verdict(result['values']):>15} "
+                     + " ".join(cells) + f" {result['cpu_s']:15.0f}")
+    lines.append("")
+    lines.append("# Commands and failures")
+    for result in results:
+        lines.append(f"# {result['command']}")
+        if result["error"]:
+            lines.append(f"#   failed: {result['error']}")
+    RECORD.parent.mkdir(exist_ok=True)
+    RECORD.write_text("\n".join(lines) + "\n")
+
+    missed = sum(verdict(result["values"]) != "regulated" for result in results)
+    print(f"{len(results) - missed} of {len(results)} starts regulated in {time.time() - started:.0f} s; see {RECORD}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

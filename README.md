@@ -118,6 +118,11 @@ Table 6.1).
 |---|---|
 | `make sim` | the main job: the rectifier testbench at tt, 2.6 V tank peak, 2 mA, printing its figures |
 | `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make drives` | leveled rectifier runs at every corner and condition that the whole-circuit testbenches type, which rewrite `benches/drives.spice` and `runs/drives.txt` |
+| `make startup-grid` | start-up from rest over tank peak, resistive load and corner, outside CI, into `runs/startup_grid.txt` |
+| `make passive-rail` | the passive rail at the start-up drive against the handover level at each corner, into `runs/passive_rail.txt` |
+| `make review-dr3` | the rectifier with both switches held off and the rail held at 1.8 V, into `runs/review_dr3.txt` |
+| `make crossings` | each block's shortest testbench at the corner crossings, outside CI, into `runs/crossings.txt` |
 
 `pip install -e '.[test]'` installs the measurement package and pytest.
 `.ci/run` installs what it needs and runs `make test`.
@@ -137,6 +142,7 @@ that list at the end.
 | `cells/` | one subcircuit a file, with `bairect.spice` at the top |
 | `benches/` | ngspice testbenches, the coil fixture and the leveler |
 | `bairect/` | the measurement package (Python on numpy) |
+| `runs/` | small text results of the make targets above, each with the command that made it |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for inputs made here |
 | `doc/` | design notes, the design review and the failure notes |

@@ -21,7 +21,9 @@ The record's header names its columns, and `time` comes first. A column named `v
 | `iload` | the load draws current from the rail |
 | `ivdda` | current flows into the VDDA pin |
 
-The metadata keys are `frequency`, `window_start` and `window_stop` for every bench, with `target_rail` and `gate_on_drop` where a figure uses them. The start-up bench adds `onset`, the load-step bench `step_down` and `step_up`, and the line bench two windows (`line_low_start`, `line_low_stop`, `line_high_start`, `line_high_stop`) with their tank peaks (`line_low_peak`, `line_high_peak`).
+The metadata keys are `frequency`, `window_start` and `window_stop` for every bench, with `target_rail` and `gate_on_drop` where a figure uses them. The start-up bench adds `onset`, the load-step bench `step_down` and `step_up`, and the line bench two windows (`line_low_start`, `line_low_stop`, `line_high_start`, `line_high_stop`) with their tank peaks (`line_low_peak`, `line_high_peak`). The passive-rail bench needs only `frequency`, and its record holds `ihold`, the current into the source that holds ACTIVE low (positive when the detector pulls ACTIVE up).
+
+The start-up bench stops 10 us after READY has risen with soft start over, so its record ends at a time that differs by corner and condition. Its figures over the last 54 cycles are taken from the record's own end, and the deck prints `run_us` and `after_ready_us` (the time from READY to the end, 10 when the stop was reached and 0 when READY never rose) for the log.
 
 ## Cycles and averages
 
@@ -41,11 +43,16 @@ The simulator's time step varies by two orders of magnitude between the switchin
 | rectifier, startup | `rail_max_v` | largest VOUT in the whole record |
 | rectifier | `well_margin_mv` | least of V(WELLP) − max(V(ACP), V(VOUT)) and V(WELLN) − max(V(ACN), V(VOUT)) in the window, in mV |
 | rectifier | `settle_pct` | 100 · (max − min) / mean of the leveler amplitude over the window |
+| rectifier | `drive_v` | mean of the leveler amplitude over the window, in V, which the drive generator types into `benches/drives.spice` |
 | startup | `rise_us` | first time after `onset` at which VOUT reaches 1.71 V, less `onset`, in us |
 | startup | `final_offset_mv` | `rail_offset_mv` over the last 54 cycles of the record |
 | startup | `onset_peak_v` | largest \|V(ACP) − V(ACN)\| in the record |
 | startup | `rail_2us_v` | average of VOUT over the cycle that ends 2 us after `onset` |
 | startup | `rail_slope_2us_v_per_us` | least-squares slope of the 14 cycle averages centred on 2 us after `onset` |
+| passive | `passive_rail_v` | mean of VOUT over the last 54 cycles of the record |
+| passive | `passive_drift_mv` | that mean less the mean over the 54 cycles before, in mV, which shows whether the rail had settled |
+| passive | `passive_tank_peak_v` | `tank_peak_v` over the last 54 cycles |
+| passive | `hold_ua` | mean current into the ACTIVE hold source over the last 54 cycles, in uA |
 | loadstep | `ring_pct` | 100 · rebound / first excursion, the larger of the two steps |
 | loadstep | `droop_mv` | first excursion after `step_up`, in mV, positive when the rail falls |
 | line | `line_mv_per_v` | 1000 · (mean VOUT in the high window − mean VOUT in the low window) / (`line_high_peak` − `line_low_peak`) |
@@ -71,7 +78,7 @@ The post prints no figure unless every figure of its bench was computed. Otherwi
 - a column or metadata key that the bench needs and does not have
 - a window that is not whole cycles, or a record that does not cover a window, the 1 us before a load step, or the cycles around 2 us after onset
 - a rail that never reaches 1.71 V after onset, or is above it already at onset
-- power into the pins, load power, forward charge or VDDA current that is not positive, or a load power above the input power
+- power into the pins, load power, forward charge, VDDA current or leveler amplitude that is not positive, or a load power above the input power
 - load steps out of order, a step with no excursion, or line windows at the same tank peak
 
 We chose to fail on a swapped current sign rather than print a figure from it. A rectifier takes power in at its pins and delivers it to its load, so a negative input or load power, a load power above the input, or a negative forward charge can only come from a sense source placed the wrong way round. Swapping the sign of one pin alone leaves an input power near zero, which fails one of the same checks.
@@ -97,6 +104,9 @@ The test inputs are made in the tests from a formula and written in the ngspice 
 | 10 mV rail drop after the step up, and a rise | 10 mV and −10 mV of droop | `test_droop_of_a_plain_step` |
 | exponential start-up, 3 us time constant to 1.812 V | 8.63 us, +12 mV, closed-form rail and slope at 2 us | `test_rise_time_of_exponential`, `test_startup` |
 | rail 1.795 V then 1.801 V for tank peaks of 2.4 and 4.5 V, both orders | ±2.857 mV/V | `test_line_regulation`, `test_line` |
+| passive rail 1.5 V stepping to 1.6 V at the start of the last 54 cycles, 3 V tank, 4 uA hold current | 1.6 V, 100 mV of drift, 3 V, 4 uA | `test_passive` |
+| leveler amplitude rising linearly by 2 mV over the record | its mean over the window | `test_rectifier` |
+| passive record without `ihold`, with a simulator message inside, or shorter than 108 cycles; rectifier record without `amp` or with a dead leveler | error, exit 1 | `test_passive_*`, `test_drive_*` |
 | a whole rectifier cycle model through the command line | every rectifier figure | `test_rectifier` |
 | missing column, meta key or file, broken window, steps out of order | error, exit 1 | `tests/test_post.py` |
 
