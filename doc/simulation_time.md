@@ -54,7 +54,7 @@ ngspice thread with the machine shared by other work, timed with
 | `rectifier` leveled from the estimate, 9 conditions | tt | 20 us each | 161 to 237 s, mean 199 s | 10.0 |
 | `rectifier` leveled from the estimate, 7 conditions that regulated | ss_cold | 20 us each | 168 to 239 s, mean 200 s | 10.0 |
 | `rectifier` leveled from the estimate, 2 conditions that collapsed | ss_cold | 20 us each | 97 and 179 s | 4.9 and 9.0 |
-| `rectifier` leveled from the estimate, FF_CONDITIONS | ff_hot | 20 us each | FF_RANGE | FF_RATE |
+| `rectifier` leveled from the estimate, 9 conditions | ff_hot | 20 us each | 140 to 230 s, mean 194 s | 9.7 |
 | `rectifier` typed, 2.6 V, 2 mA | tt | 13.3 us | 149 s | 11.2 |
 | `rectifier` typed, 2.6 V, 2 mA, collapsed at 11.3 us | tt | 12.8 us | 130 s | 10.2 |
 | `startup` spec's run, 2.6 V, 1.8 kohm | tt | 19.3 us | 202 s | 10.5 |
@@ -114,6 +114,7 @@ drawn.
 
 The typed drives belong to the circuit that made them. After any change to
 the cells, run `make drives` (27 leveled runs, about 95 CPU-minutes, two at a
-time) and commit `benches/drives.spice` with `runs/drives.txt`. A drive more
-than about 2% off shows in the `settled` row, because the leveler then
-trims it visibly inside the window.
+time) and commit `benches/drives.spice` with `runs/drives.txt`. A stale drive
+makes the leveler trim inside the window, which the `settled` row shows as
+spread. Conditions whose leveled run did not regulate have no drive, and
+their rows fail until a later `make drives` finds one.
