@@ -1,8 +1,8 @@
 # Runs for the design review outside CI
 
-Two findings of the design review ask for one run each outside CI. Both were
-made on the schematic at tt with `signoff sim`, from copies of this tree, and
-read with the `bairect` measurement functions.
+Several findings of the design review ask for runs outside CI. All were made
+on the schematic of the first circuit with `signoff sim`, and read with the
+`bairect` measurement functions.
 
 ## Leveler frozen at 2.4 V and 2 mA (DR11)
 
@@ -45,8 +45,8 @@ With the gate and well held at the higher of pin and VOUT no device
 conducts, and the net charge is zero. Of the 7.1 pC a cycle of displacement
 charge that flows back into VOUT, 0.54 pC falls inside the window and is
 counted as reverse. It flows while the falling pin is just below the rail
-and the comparator still holds its gate node on, because the first
-circuit's turn-off delay is 4 to 5 ns (R7). Against the forward charge of a
+and the comparator still holds its gate node on, which we take to be the
+first circuit's turn-off delay of 4 to 5 ns (R7). Against the forward charge of a
 0.1 mA cycle (about 13.6 pC) that is 4%, so the window does not yet read
 about 0 on this circuit. `reverse_pct` itself is undefined here, since
 there is no forward charge. The run should be repeated once the turn-off

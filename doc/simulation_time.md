@@ -29,7 +29,7 @@ With the drive typed, the runs end as follows.
 | `rectifier` | 7 us after the rail first reaches 1.79 V after the 3 us load ramp, or at 20 us. The leveler trims from 1.5 us after that point, so the 4 us window follows 1.5 us of trim. |
 | `startup` | 10 us after READY has risen with soft start over, or at 40 us |
 | `loadstep` | 23 us: trim until 10 us, step down at 11 us, back up at 17 us, 6 us after each step |
-| `mismatch` | 12 us at fixed drive, unchanged |
+| `mismatch` | 12 us at the typed drive with the leveler off, unchanged |
 | `line` | 21 us: low window ends at the step at 11 us, high window is the last 4 us |
 
 The rectifier's length is the one that follows the circuit, so a point that
@@ -42,6 +42,11 @@ skipped half cycles) move the leveler's average for several microseconds
 after the rail regulates. The count is one parameter, `settle_us` in
 `benches/rectifier.sp`, and each extra microsecond costs about 2.8
 CPU-minutes over the 15 rectifier runs.
+
+The mismatch runs keep their 12 us. At the typed drive their tank peak was
+still rising at the end on the first circuit (2.46 V at 9 us, 2.73 V at
+12 us, at tt, 2.6 V and 1 mA), so they must not be shortened without a
+look at that drift.
 
 ## Measured runs
 
@@ -60,8 +65,10 @@ ngspice thread with the machine shared by other work, timed with
 | `startup` spec's run, 2.6 V, 1.8 kohm | tt | 19.3 us | 202 s | 10.5 |
 | `startup` 2 mA at READY, 2.6 V | tt | 18.3 us | 216 s | 11.8 |
 | `startup` 4.0 V, 6 kohm (`startup_grid`) | tt | 26.4 us | about 179 s (wall time, run cut in its post) | 6.8 |
+| `startup` spec's run, 2.6 V, 1.8 kohm | ss_cold | 34.0 us | 310 s | 9.1 |
 | `loadstep` 2 mA | tt | 23 us | 250 s | 10.9 |
 | `line` | tt | 21 us | 210 s | 10.0 |
+| `mismatch` 2.6 V, 1 mA, 2 samples | tt | 12 us each | 251 s for both | 10.4 |
 | `passive` 2.6 V, 1.8 kohm, ACTIVE held low | tt, ss_cold, ff_hot | 24 us | 91, 106, 97 s | 3.8 to 4.4 |
 | `detector` block testbench | tt, ss_cold | | 40, 38 s | |
 
@@ -81,19 +88,20 @@ measurement that counts.
 
 Rows with the same testbench and the same `at` share one run at each corner,
 and the mismatch rows run 20 samples each at tt only. Lengths of the
-adaptive runs are those measured at tt where we have them; a point that
+adaptive runs are those measured (start-up: 18 to 26 us at tt, 34 us at
+ss_cold); a point that
 does not regulate runs longer (rectifier 20 us, start-up 40 us).
 
 | Testbench | Runs | Length | Simulated | Before | CPU at 11 s/us | Budget |
 |---|---|---|---|---|---|---|
 | `rectifier` | 5 points at 3 corners, 15 | about 13.5 us | 203 us | 300 us | 37 min | 36 min |
-| `startup` | 3 cases at 3 corners, 9 | about 24 us | 216 us | 324 us | 40 min | 36 min |
+| `startup` | 3 cases at 3 corners, 9 | about 25 us | 225 us | 324 us | 41 min | 36 min |
 | `loadstep` | 2 loads at 3 corners, 6 | 23 us | 138 us | 162 us | 25 min | 24 min |
 | `mismatch` | 2 rows of 20 samples at tt, 40 | 12 us | 480 us | 480 us | 88 min | 80 min |
 | `line` | 3 corners, 3 | 21 us | 63 us | 90 us | 12 min | 12 min |
 | block testbenches | | | | | 10 min | 10 min |
 | pytest | | | | | under 1 min | 2 min |
-| whole run | | | 1,100 us | 1,356 us | 213 min | 200 min |
+| whole run | | | 1,109 us | 1,356 us | 214 min | 200 min |
 
 The new rows `droop` and `vdda_current` share the runs of `stability` and of
 the rail grid, and `startup_grid` shares its run with
@@ -102,18 +110,18 @@ target and not a row, because three 24 us runs would add about 5
 CPU-minutes to a budget that is already full, and its margin needs the
 detector testbench's `rise_v` from another run.
 
-The projected whole run is about 213 CPU-minutes on the first circuit's
-schematic, 13 over the budget and under the 240 limit, with the mismatch
+The projected whole run is about 214 CPU-minutes on the first circuit's
+schematic, 14 over the budget and under the 240 limit, with the mismatch
 runs at 41% of it. The rest must come from fewer devices (the comparators
-hold 154 of the 352). A 10% cut in device evaluation brings the total under
-200. On the extracted core the cost per microsecond rises again, so the
-budgets above are for the schematic and must be set again once the core is
-drawn.
+hold 154 of the 352). With three quarters of the time in device evaluation,
+10% fewer devices bring the total to about 198. On the extracted core the
+cost per microsecond rises again, so the budgets above are for the schematic
+and must be set again once the core is drawn.
 
 ## Re-running on a new circuit
 
 The typed drives belong to the circuit that made them. After any change to
-the cells, run `make drives` (27 leveled runs, about 95 CPU-minutes, two at a
+the cells, run `make drives` (27 leveled runs, about 90 CPU-minutes, two at a
 time) and commit `benches/drives.spice` with `runs/drives.txt`. A stale drive
 makes the leveler trim inside the window, which the `settled` row shows as
 spread. Conditions whose leveled run did not regulate have no drive, and
