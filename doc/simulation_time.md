@@ -89,8 +89,8 @@ measurement that counts.
 Rows with the same testbench and the same `at` share one run at each corner,
 and the mismatch rows run 20 samples each at tt only. Lengths of the
 adaptive runs are those measured (start-up: 18 to 26 us at tt, 34 us at
-ss_cold); a point that
-does not regulate runs longer (rectifier 20 us, start-up 40 us).
+ss_cold); a point that does not regulate runs longer (rectifier 20 us,
+start-up 40 us).
 
 | Testbench | Runs | Length | Simulated | Before | CPU at 11 s/us | Budget |
 |---|---|---|---|---|---|---|
