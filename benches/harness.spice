@@ -11,20 +11,22 @@
 * DRIVE
 * The starting amplitude is typed in drives.spice for each corner and for the
 * condition (drive_peak, drive_load), and the corner is told by its
-* temperature, the one corner setting a deck can read. A condition missing
-* from the table gives 0 V, which the decks refuse. With typed=0 the start is
-* estimated from a 330 ohm Norton source and an open-circuit gain of 2.32,
-* with the tank loaded by the rail power at 72% efficiency, for the drive
-* generator's own leveled runs.
+* temperature, the one corner setting a deck can read. Where the table has no
+* drive (a leveled run that did not regulate), and with typed=0 for the drive
+* generator's own leveled runs, the start is estimated from a 330 ohm Norton
+* source and an open-circuit gain of 2.32, with the tank loaded by the rail
+* power at 72% efficiency. The start-up and mismatch decks have no leveler to
+* trim an estimate, so their conditions must be in the table.
 .param step_peak={drive_peak} step_at=1
-.param drive_cold={drive_ss_cold(drive_peak, drive_load)}
-.param drive_typical={drive_tt(drive_peak, drive_load)}
-.param drive_hot={drive_ff_hot(drive_peak, drive_load)}
-.param step_cold={drive_ss_cold(step_peak, drive_load)}
-.param step_typical={drive_tt(step_peak, drive_load)}
-.param step_hot={drive_ff_hot(step_peak, drive_load)}
 .param drive_power={1.8*(drive_load + 1e-4)/0.72}
 .param drive_estimate={drive_peak*(1 + 330*2*drive_power/(drive_peak*drive_peak))/2.32}
+.param step_estimate={step_peak*(1 + 330*2*drive_power/(step_peak*step_peak))/2.32}
+.param drive_cold={drive_ss_cold(drive_peak, drive_load) > 0 ? drive_ss_cold(drive_peak, drive_load) : drive_estimate}
+.param drive_typical={drive_tt(drive_peak, drive_load) > 0 ? drive_tt(drive_peak, drive_load) : drive_estimate}
+.param drive_hot={drive_ff_hot(drive_peak, drive_load) > 0 ? drive_ff_hot(drive_peak, drive_load) : drive_estimate}
+.param step_cold={drive_ss_cold(step_peak, drive_load) > 0 ? drive_ss_cold(step_peak, drive_load) : step_estimate}
+.param step_typical={drive_tt(step_peak, drive_load) > 0 ? drive_tt(step_peak, drive_load) : step_estimate}
+.param step_hot={drive_ff_hot(step_peak, drive_load) > 0 ? drive_ff_hot(step_peak, drive_load) : step_estimate}
 Bstart start 0 V = {typed} == 0 ? {drive_estimate} :
 + time < {step_at} ? (temper < -10 ? {drive_cold} : (temper > 50 ? {drive_hot} : {drive_typical})) :
 + (temper < -10 ? {step_cold} : (temper > 50 ? {step_hot} : {step_typical}))
