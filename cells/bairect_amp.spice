@@ -1,68 +1,94 @@
 .subckt bairect_amp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF
 
-* FIRST STAGE: TAIL AND MIRROR LOAD
-* The pair runs at 0.25 uA so that its transconductance over the Miller
-* capacitor gives an integrator near 30 kHz. Loads are long for offset.
-Xtail PTAIL NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit, 0.25 uA
-Xload1 PD1 PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 um2 for 2 mV sigma
-Xload2 PD2 PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* FIRST STAGE: TAIL AND DIODE LOADS
+* The pair idles at 1 uA and both drains are PMOS diodes, so the skip latch
+* can copy either drain current. The output copies are a quarter of the
+* diodes, which keeps the integrator near 30 kHz with the 20 pF Miller
+* capacitor.
+Xtail PTAIL NB GND GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, 1 uA
+Xdiode1 PD1 PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 for offset
+Xdiode2 PD2 PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The tail copies below load PD2 with two diode-sized gates. Two dummy
+* copies on PD1 keep both drain poles equal, since the skip latch compares
+* the copies while the tail moves. They must conduct: with drain on VDDA
+* their channels were inverted, PD1 carried twice the gate capacitance of
+* PD2, and every common-mode step of the tail left a differential error.
+Xdummy1 GND PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdummy2 GND PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* SYMMETRICAL OUTPUT, QUARTER COPIES
+* FB above VREF pulls stage1 down, which raises VCTL.
+Xcopy2 stage1 PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; W/L a quarter of the diode, same area
+Xcopy1 nmirror PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xnmirror nmirror nmirror GND GND sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 um2 for offset
+Xnsink stage1 nmirror GND GND sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ADAPTIVE TAIL
 * The tail gains three times the pair's current difference |I1 - I2|, up
-* to about 4 uA. Beyond a third of imbalance the loop is regenerative and
+* to about 12 uA. Beyond a third of imbalance the loop is regenerative and
 * the tail jumps to the cap, then falls back as the error closes. Near
-* balance the boost is second order in the error, so gm stays put.
-* Every tail copy carries the same limiter as the tail, or the copies form
-* their own loop and run away.
-Xboost boostcap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; three magnitude diodes
-Xboostlimit PTAIL NB boostcap GND sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2 ; four units, 4 uA cap
+* balance the boost is second order in the error, so gm stays put. The
+* magnitude is formed at half scale to keep the gate load on PD2 small.
+* Every tail copy carries its own limiter, or the copies form their own
+* loop and run away.
+Xboost boostcap senseabs GND GND sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=6.96 as=6.96 pd=50.3 ps=50.3 ; six magnitude diodes
+Xboostlimit PTAIL NB boostcap GND sky130_fd_pr__nfet_01v8 w=24 l=4 nf=12 ad=6.96 as=6.96 pd=51.6 ps=51.6 ; twelve units, 12 uA cap
 
-* MAGNITUDE, 2 I2 PLUS TWICE I1 - I2, LESS THE TAIL
+* MAGNITUDE AT HALF SCALE, I2 PLUS I1 - I2, LESS HALF THE TAIL
 Xabsdiode senseabs senseabs GND GND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xabscopy abscap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; tail copy
-Xabslimit senseabs NB abscap GND sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
-Xabsidle senseabs NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xabssense1 senseabs PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; I2, load geometry to match in subthreshold
-Xabssense2 senseabs PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xabscopy abscap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; half the boost
+Xabslimit senseabs NB abscap GND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=3.48 as=3.48 pd=25.8 ps=25.8 ; six units
+Xabsidle senseabs NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half unit
+Xabssense senseabs PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; I2, diode geometry to match in subthreshold
 
-* TAIL COPY AGAINST 2 I2
+* HALF THE TAIL AGAINST I2
 Xdowncopy downcap senseabs GND GND sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16
-Xdownlimit sensedown NB downcap GND sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
-Xdownidle sensedown NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdownsense1 sensedown PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdownsense2 sensedown PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* I1 - I2 WHEN FB IS HIGH
+Xdownlimit sensedown NB downcap GND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=3.48 as=3.48 pd=25.8 ps=25.8
+Xdownidle sensedown NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdownsense sensedown PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* (I1 - I2)/2 WHEN FB IS HIGH
 Xdowndiode sensedown sensedown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdownout1 senseabs sensedown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the diode
 Xdownout2 senseabs sensedown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-Xdriver VCTL PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.6 ps=18.6 ; wide and short to keep PD1 above the lower clamp gate
+Xdriver VCTL stage1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.6 ps=18.6 ; wide and short to keep stage1 above the lower clamp gate
 Xsink VCTL NB GND GND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=3.48 as=3.48 pd=25 ps=25 ; six units, 6 uA
 
 * MILLER NETWORK
 * The resistor sets the proportional gain and puts the zero near 33 kHz.
-Xzero PD1 miller GND sky130_fd_pr__res_xhigh_po w=0.35 l=32.6 ; 240 kohm
+Xzero stage1 miller GND sky130_fd_pr__res_xhigh_po w=0.35 l=32.6 ; 240 kohm
 Xmiller miller VCTL sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
 
 * VCTL CLAMPS
 * Each clamp feeds the first-stage output rather than VCTL, so the Miller
 * loop stays closed and the integrator holds its state while clamped. The
-* upper gate on PTAIL tracks the pair threshold, which offsets the PMOS one.
-* The diode stops the upper clamp conducting backwards when PD1 rises above
-* VCTL, which would short the Miller capacitor.
-Xupper upperdiode PTAIL VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; early-turn-off end, about 1.45 V
-Xupperdiode upperdiode upperdiode PD1 GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlower lowerdrain VREF VCTL GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82 ps=82 ; minimum turn-off threshold, about 0.35 V with the boosted tail
-Xlowerenable PD1 ACTIVE lowerdrain GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; open while passive
+* upper gate sits one pair threshold below VREF, which offsets the PMOS one.
+* It has its own follower, because on PTAIL every skip kick on VCTL reached
+* the pair and made the skip latch toggle on a slow ramp. The diode stops
+* the upper clamp conducting backwards when stage1 rises above VCTL, which
+* would short the Miller capacitor.
+* Both clamps take VREF through a filter. The lower clamp's gate capacitance
+* carried every VCTL kick onto VREF, which the pair and so the skip latch
+* saw as an input step.
+Xreffilter VREF vrefquiet GND sky130_fd_pr__res_xhigh_po w=0.35 l=27.2 ; 200 kohm
+Xrefquiet vrefquiet GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
+Xfollower VDDA vrefquiet clampgate GND sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=66.3 ps=66.3 ; eight pair units, the pair density at 1 uA
+Xfollowersink clampgate NB GND GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
+Xclampquiet clampgate GND sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pF against the kicks
+Xupper upperdiode clampgate VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; early-turn-off end, about 1.45 V
+Xupperdiode upperdiode upperdiode stage1 GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlower lowerdrain vrefquiet VCTL GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82 ps=82 ; minimum turn-off threshold, about 0.35 V with the boosted tail
+Xlowerenable stage1 ACTIVE lowerdrain GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; open while passive
 
 * PASSIVE HOLD
 * While ACTIVE is low VCTL is tied to VDDA and the Miller node to one NMOS
 * threshold, so the Miller capacitor holds most of the rail when the
 * detector hands over. The rail can rise at 1.5 V/us, which a limited pull,
-* or a hold on PD1 through the zero resistor, cannot follow. The hold level
+* or a hold on stage1 through the zero resistor, cannot follow. The hold level
 * is a threshold rather than ground because the lower clamp would otherwise
-* conduct backwards from VCTL into PD1; that clamp is also opened meanwhile.
+* conduct backwards from VCTL into stage1; that clamp is also opened meanwhile.
 Xpassivep PASSIVE ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xholddiode miller miller holdlow GND sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; wide, as it carries the Miller charging current on a fast rail
@@ -71,18 +97,18 @@ Xholdhigh VCTL ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 
 * SKIP HOLD
 * While skipping, 2 uA is drawn from the Miller node, which walks VCTL up at
-* about 0.1 V/us until the upper clamp holds it. On PD1 the same pull would
+* about 0.1 V/us until the upper clamp holds it. On stage1 the same pull would
 * first kick VCTL by 0.5 V through the zero resistor at every skip.
 Xskipswitch miller SKIP skiptail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xskipsink skiptail NB GND GND sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
 * A hold step reaches VCTL at once through the Miller capacitor, before the
-* second stage reacts. This capacitor keeps that edge near 20 mV.
-Xsteady VCTL GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
+* second stage reacts. This capacitor keeps that edge to about 20 mV.
+Xsteady VCTL GND sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 
 * SOFT START
 * While SOFT is high about 4 uA is pushed into the Miller capacitor, which
 * walks VCTL down from the upper clamp at about 0.2 V/us. It enters below
-* the zero resistor, because on PD1 it would first drop VCTL by 0.7 V. The
+* the zero resistor, because on stage1 it would first drop VCTL by 0.7 V. The
 * push must stay below the sink, or VCTL rises with the Miller node.
 Xsoftsink softtail NB GND GND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA
 Xsoftswitch softbias SOFT softtail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

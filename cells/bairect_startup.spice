@@ -3,8 +3,10 @@
 * RAIL DIVIDER
 * Units of 60 kohm (8.13 um). Taps at 21/30 of VDDA (ACTIVE rises at
 * 1.29 V) and, once the top three units are shorted, 21/27 (falls at
-* 1.16 V) and 14/27 (READY at 1.736 V, the middle of its window).
-Xstring1 GND readytap GND sky130_fd_pr__res_xhigh_po w=0.35 l=116.5 ; 14.3 units, trimmed for the shorting device and pair
+* 1.16 V), 14/27 (READY at 1.736 V, the middle of its window) and 8.3/27
+* (the dropout reference).
+Xstring1 GND droptap GND sky130_fd_pr__res_xhigh_po w=0.35 l=67.6 ; 8.3 units, the dropout reference
+Xstring1b droptap readytap GND sky130_fd_pr__res_xhigh_po w=0.35 l=48.9 ; 6 units, trimmed for the shorting device and pair
 Xstring2 readytap activetap GND sky130_fd_pr__res_xhigh_po w=0.35 l=56.9 ; 7 units
 Xstring3 activetap shortable GND sky130_fd_pr__res_xhigh_po w=0.35 l=48.8 ; 6 units
 Xstring4 shortable VDDA GND sky130_fd_pr__res_xhigh_po w=0.35 l=24.4 ; 3 units, shorted while active
@@ -48,11 +50,49 @@ Xtimer timer GND sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; about 1.4 pF
 Xdonep DONE timer VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdonen DONE timer GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* SOFT WHILE ACTIVE AND NOT DONE
+* OVERDRIVE DETECTOR
+* Each pin is divided by three, with capacitors across the resistors so that
+* the tap follows the 13.56 MHz peak. Both taps face 8.3/27 of VDDA in one
+* pair, so the higher pin takes the tail near its peak. While the pins still
+* peak about 0.23 V above the reference, each half cycle charges SEEN; once
+* they stop, the sink discharges it within about 1.5 us and DROPOUT rises.
+Xdividepa ACP tapp GND sky130_fd_pr__res_xhigh_po w=0.35 l=272 ; 2 Mohm, drawn from the tank
+Xdividepb tapp GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=136 ; 1 Mohm
+Xspeedpa ACP tapp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, the same time constant as the resistors
+Xspeedpb tapp GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF less the gate
+Xdividena ACN tapn GND sky130_fd_pr__res_xhigh_po w=0.35 l=272
+Xdividenb tapn GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=136
+Xspeedna ACN tapn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xspeednb tapn GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xpeakp peakdrain tapp droptail GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpeakn peakdrain tapn droptail GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpeakref VDDA droptap droptail GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; both pin devices together
+Xpeaktail droptail NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit
+Xpeakdiode peakdrain peakdrain VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpeakcopy SEEN peakdrain VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the diode
+Xseencap SEEN GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+Xseensink SEEN NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eighth unit
+
+* DROPOUT WHILE ACTIVE AND NOT SEEN
+* The SEEN inputs are long to limit crossover current on the slow edge.
+Xdroppa dropmid SEEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdroppb DROPOUT PASSIVE dropmid VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdropna DROPOUT SEEN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdropnb DROPOUT PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SOFT WHILE ACTIVE AND NOT DONE, OR IN DROPOUT
+* The amplifier's soft-start push holds VCTL at its lower clamp, the minimum
+* turn-off threshold, and the clamp keeps the integrator from winding up.
 Xsoftpa softmid PASSIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsoftpb SOFT DONE softmid VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsoftna SOFT PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xsoftnb SOFT DONE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsoftpb softstart DONE softmid VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsoftna softstart PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsoftnb softstart DONE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xeitherpa eithermid softstart VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xeitherpb softb DROPOUT eithermid VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xeitherna softb softstart GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xeithernb softb DROPOUT GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsoftp SOFT softb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsoftn SOFT softb GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * READY LATCH
 * READY is set by DONE with the rail good and then holds until ACTIVE falls,

@@ -1,6 +1,6 @@
 # Control blocks
 
-The control blocks run from VDDA and sit outside the drawn core: the error amplifier (its input pair is drawn in the core), the skip comparator, the start-up detector, the feedback divider and the bias tree. Every figure below is from the schematic, at the corner named, through `signoff sim signoff/bairect.toml BENCH --corner CORNER`. Mismatch sigmas are from `--samples 20` at tt unless said otherwise.
+The control blocks run from VDDA and sit outside the drawn core: the error amplifier (its input pair is drawn in the core), the skip latch, the start-up and overdrive detector, the feedback divider and the bias tree. Every figure below is from the schematic, at the corner named, through `signoff sim signoff/bairect.toml BENCH --corner CORNER`. Mismatch sigmas are from `--samples 20` at tt unless said otherwise.
 
 ## Top-level connections
 
@@ -8,87 +8,100 @@ The control blocks run from VDDA and sit outside the drawn core: the error ampli
 xbias     IBIAS VDDA GND NB ICP ICN                            bairect_bias
 xdivider  VDDA FB GND                                          bairect_divider
 xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF bairect_amp
-xskip     VDDA GND FB VREF SKIP NB ACTIVE                      bairect_skip
+xskip     VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE         bairect_skip
 xstartup  VDDA GND ACP ACN VREF ACTIVE READY SOFT NB           bairect_startup
 ```
 
-The amplifier has gained a VREF port, which sets its lower clamp. SOFT is a logic level between the detector and the amplifier, high during soft start. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier, skip comparator and detector is a ratio of that unit.
+The skip latch no longer sees FB and VREF. It copies the amplifier pair's drain currents from PD1 and PD2 and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
 
 ## Error amplifier
 
-The amplifier is a two-stage Miller design. The core pair (four 4 um by 2 um units a side, common centroid with two dummies) idles at 0.25 uA into a long PMOS mirror. A wide PMOS drives VCTL against a 6 uA sink. The Miller network is 20 pF in series with 240 kohm. The pair's transconductance over 20 pF sets an integrator near 30 kHz, and the resistor turns it into a proportional gain a few dB below unity above the zero near 33 kHz. FB above VREF raises VCTL.
+The amplifier is a two-stage Miller design. The core pair (four 4 um by 2 um units a side, common centroid with two dummies) idles at 1 uA. Both pair drains are PMOS diodes (W 8 um, L 4 um), so the skip latch can copy either drain current, and the first stage is a symmetrical OTA: quarter copies of the two diodes (W 4 um, L 8 um, the same area) meet at the first-stage output `stage1`, the FB side through an NMOS mirror. A wide PMOS drives VCTL against a 6 uA sink. The Miller network is 20 pF in series with 240 kohm. The quarter copies give the same output transconductance as the earlier 0.25 uA pair with a mirror load, so the integrator stays near 30 kHz and the zero near 35 kHz. FB above VREF raises VCTL.
+
+Two dummy copies on PD1 stand for the two tail copies on PD2, so both drain nodes have the same pole (about 50 ns). The dummies conduct to ground, because a dummy with its channel inverted carries twice the gate capacitance of a working copy.
 
 ### Adaptive tail
 
-At 0.25 uA the pair alone slews VCTL at about 12.5 mV/us, which let the rail overshoot into skipping long before VCTL had moved. The tail is therefore adaptive: it gains three times the pair's current difference |I1 - I2|, capped at about 4 uA, on top of its idle 0.25 uA. The magnitude is formed from copies of the load diode's current (I2) and copies of the tail:
+The tail gains three times the pair's current difference |I1 - I2|, capped at about 12 uA, on top of its idle 1 uA. The magnitude is formed at half scale from one copy of the PD2 diode and half-size tail copies:
 
-- Node `sensedown` compares 2 I2 with a tail copy, and its PMOS diode takes I1 - I2 when FB is high.
-- Node `senseabs` adds 2 I2 and twice that diode's current, less a tail copy, so its NMOS diode carries |I1 - I2| in both directions.
-- `Xboost` mirrors three times the diode current into PTAIL through `Xboostlimit`, a four-unit NB device that sets the cap.
+- Node `sensedown` compares I2 with half the tail, and its PMOS diode takes (I1 - I2)/2 when FB is high.
+- Node `senseabs` adds I2 and twice that diode's current, less half the tail, so its NMOS diode carries |I1 - I2|/2 in both directions.
+- `Xboost` mirrors six times the diode current into PTAIL through `Xboostlimit`, a twelve-unit NB device that sets the cap.
 
-With a gain of three the loop is regenerative beyond an imbalance of a third of the tail, so the tail jumps to the cap for errors of a few tens of mV and falls back as the error closes. Every tail copy carries the same cap as the tail itself, because uncapped copies form their own loop with a gain of 1.5 and run away. The current copies have the load's own geometry (4 um by 4 um), since smaller copies of equal W/L left a systematic residual that boosted the tail at balance.
-
-The boost is second order in the error near balance, so the small-signal figures move only slightly. The boosted current also flows through the clamps, which is why `Xlower` is now five times wider than before, to keep the lower clamp near 0.35 V at tt.
+With a gain of three the loop is regenerative beyond an imbalance of a third of the tail, so the tail jumps to the cap for errors of a few tens of mV and falls back as the error closes. Every tail copy carries its own limiter, because uncapped copies form their own loop and run away. The copies on PD2 have the diode's own geometry, since smaller copies of equal W/L left a systematic residual that boosted the tail at balance.
 
 ### Clamps and modes
 
-The clamps act on the first-stage output (PD1), not on VCTL, so the Miller loop stays closed while clamped and the integrator keeps the clamp state:
+The clamps act on `stage1`, not on VCTL, so the Miller loop stays closed while clamped and the integrator keeps the clamp state:
 
-- The upper clamp is a PMOS from VCTL with its gate on PTAIL, in series with an NMOS diode into PD1. The diode stops the clamp conducting backwards when PD1 rises above VCTL.
-- The lower clamp is an NMOS from PD1 to VCTL with its gate on VREF. It is opened while passive.
-- While SKIP is high, 2 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up at about 0.08 V/us towards the upper clamp. Each skipped half cycle adds about 4 mV.
+- The upper clamp is a PMOS from VCTL in series with an NMOS diode into `stage1`. Its gate is `clampgate`, one pair threshold below VREF from a follower at the pair's current density, which offsets the PMOS threshold. The diode stops the clamp conducting backwards when `stage1` rises above VCTL.
+- The lower clamp is an NMOS from `stage1` to VCTL with its gate on VREF. It is opened while passive.
+- Both clamp gates take VREF through 200 kohm and 1 pF (`vrefquiet`). With the gates on PTAIL and VREF directly, every skip kick on VCTL reached the pair (see the skip latch toggling note).
+- While SKIP is high, 2 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up towards the upper clamp. A skipped half cycle moves VCTL by one bounded step.
 - While ACTIVE is low, VCTL is tied to VDDA and the Miller node to one NMOS threshold, so the capacitor holds most of the rail at handover.
 - While SOFT is high, 4 uA is pushed into the Miller node (below the zero resistor), which walks VCTL down to the lower clamp.
 
-Each clamp level is moved by one device: the upper by the size or gate of `Xupper`, the lower by the size or gate of `Xlower`.
-
-The skip hold used to draw its 2 uA from PD1, and the zero resistor turned that into a 0.5 V step on VCTL at every skip and back when SKIP fell. On the Miller node the hold only integrates. A current step there still reaches VCTL through the Miller capacitor before the second stage reacts, so 1 pF of MIM on VCTL keeps that edge to a few tens of mV for a few tens of ns.
+A hold current step still reaches VCTL through the Miller capacitor before the second stage reacts, so 2 pF of MIM on VCTL keeps that edge to a few tens of mV.
 
 | Figure (amp bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc gain, dB | 81.3 | 82.1 | 78.4 |
-| unity-gain frequency, kHz | 53.1 | 415 | 35.7 |
-| phase margin at that frequency, degrees | 150 | 145 | 129 |
-| zero, kHz | 32.9 | 25.9 | 42.9 |
-| gain above the zero (at 1 MHz), dB | -5.5 | -2.3 | -8.3 |
-| systematic offset, mV | -0.28 | -0.13 | -0.48 |
-| lower clamp, V | 0.342 | 0.265 | 0.412 |
-| upper clamp, V | 1.564 | 1.490 | 1.640 |
-| VCTL 0.3 V down after a 50 mV FB step, us | 2.09 | 1.14 | 4.05 |
-| VCTL 0.3 V up after a 50 mV FB step, us | 0.97 | 0.85 | 2.66 |
-| VCTL excursion during one 38 ns SKIP pulse, mV | 40.1 | 36.5 | 41.9 |
-| VCTL step left by that pulse, mV | 4.5 | 4.0 | 5.2 |
-| VCTL rate while SKIP is held high, V/us | 0.080 | 0.074 | 0.089 |
-| supply current, idle, uA | 6.88 | 6.98 | 6.84 |
-| supply current, peak during the steps, uA | 16.5 | 18.1 | 15.1 |
+| dc gain, dB | 88.7 | 89.4 | 80.8 |
+| unity-gain frequency, kHz | 135 | 2070 | 38.5 |
+| phase margin at that frequency, degrees | 154 | 68 | 126 |
+| zero, kHz | 37.7 | 27.5 | 62.3 |
+| gain above the zero (at 1 MHz), dB | -2.9 | 3.0 | -10.2 |
+| systematic offset, mV | -0.43 | 0.03 | -0.92 |
+| lower clamp, V | 0.354 | 0.275 | 0.425 |
+| upper clamp, V | 1.546 | 1.471 | 1.620 |
+| VCTL 0.3 V down after a 50 mV FB step, us | 3.78 | 1.37 | 6.14 |
+| VCTL 0.3 V up after a 50 mV FB step, us | 3.35 | 0.55 | 5.44 |
+| VCTL excursion during one 38 ns SKIP pulse, mV | 27.9 | 25.5 | 29.3 |
+| VCTL step left by that pulse, mV | 4.5 | 4.0 | 5.1 |
+| VCTL rate while SKIP is held high, V/us | 0.079 | 0.073 | 0.089 |
+| supply current, idle, uA | 11.2 | 11.7 | 10.9 |
+| supply current, peak during the steps, uA | 32.7 | 38.5 | 30.4 |
 
-Over 20 samples at tt (amp bench) the offset sigma is 2.03 mV. The zero spreads from 32 to 48 kHz and the gain above it from -6.2 to -2.8 dB (sigma 0.8 dB, against 0.34 dB without the adaptive tail), because mismatch in the current copies leaves some boost at balance. VCTL moves 0.3 V in 1.5 to 3.2 us downward and 0.7 to 1.4 us upward. These samples were run before the 1 pF on VCTL was added, which moves none of these figures by more than 1% at the three corners except the peak supply current.
+The load is 0.2 pF and an NMOS gate on VCTL, with FB fed through the divider's 225 kohm. The SKIP pulses come last, from VCTL at mid-range with FB at the trip point, through 1 kohm with 1 ns edges. The excursion is the largest deviation of VCTL within 0.5 us of a 38 ns pulse, and the step is VCTL 0.46 us after the pulse less VCTL before it. The steps start from VCTL at mid-range, and FB steps 50 mV below the trip point and then 50 mV above it. The gain above the zero is taken at 1 MHz.
 
-The load is 0.2 pF and an NMOS gate on VCTL, with FB fed through the divider's 225 kohm. The SKIP pulses come last, from VCTL at mid-range with FB at the trip point, through 1 kohm with 1 ns edges. The excursion is the largest deviation of VCTL within 0.5 us of the pulse, and the step is VCTL 0.46 us after the pulse less VCTL before it. After 1 us of SKIP held high, VCTL moves on by 16 to 22 mV over the next 0.5 us while the driver gives back the hold current. The steps start from VCTL at 0.85 V, and FB steps 50 mV below the trip point and then 50 mV above it. The gain above the zero is taken at 1 MHz, where the extra gate load of the current copies on PD2 already costs about 2 dB, so it reads lower than the gain at the loop crossover. The loop figures that matter are the zero and the gain above it, which set the crossover with the rectifier's gain from VCTL to rail current.
+Over 20 samples at tt (amp bench) the offset sigma is 1.42 mV, against 2.03 mV for the earlier mirror load. The gain above the zero spreads from -7.9 to -0.9 dB (sigma 1.8 dB), because mismatch in the tail copies leaves some boost at balance.
 
-For FB errors of 5 to 20 mV the boost does not engage. The pair then gives at most 0.1 uA of difference, so VCTL moves by the proportional step (about 10 mV at 20 mV) and then at a few mV/us. A move of 0.3 V within 1 to 2 us is reached from about 50 mV of FB error at tt and ss_cold, and takes 2.7 to 4 us at ff_hot.
+The slower VCTL moves at tt and ff_hot (3.4 to 6.1 us for 0.3 V, against 1 to 4 us before) follow from the quarter copies: the boosted tail reaches the Miller capacitor at a quarter of its value, and the cap of 12 uA gives at most about 3.2 uA there.
 
-## Skip comparator
+## Skip latch
 
-The comparator is a symmetrical OTA. Five input units on FB face six on VREF, which puts the threshold nVt ln(6/5) above VREF. Both pair drains are PMOS diodes, so neither swings far from balance, and the output node is driven by a PMOS copy of the FB side and an NMOS copy of the VREF side, each with a gain of two. The tail is 4 uA. The VREF-side copy runs at a higher drain voltage than its diode, which adds about 2 mV to the threshold. A 140 nA sink on the FB-side diode while SKIP is high gives the hysteresis. Two 8 fF capacitors from the inverted output to the mirror gates cancel the output copies' kickback, so every decision completes. SKIP is a NAND with ACTIVE, so it is low while passive.
+The skip decision is a strobed latch on copies of the amplifier pair's drain currents, so the skip level and the regulation point share the pair's offset. It has no input pair of its own and no hysteresis.
+
+- Two PMOS copies of the PD1 and PD2 diodes (the diode geometry, 0.5 uA each at idle) feed a preamplifier through cascodes with grounded gates. The PD2 copy is 4% wider, which sets the skip level about 1 mV above the regulation point at FB.
+- The preamplifier loads are NMOS diodes with cross-coupled devices at three quarters of their size, a gain of about four.
+- A PMOS-input latch decides at each rising edge of STROBEP or STROBEN. Each edge makes its own evaluation pulse of a few ns, since the comparators may hand one strobe straight to the other.
+- The latch inputs are held on 100 fF while the latch decides. The sampling switches open with the pulse and close only after the latch has been reset.
+- `decidea` pulls SKIP low and `decideb`, through one inverter, pulls it high. A weak keeper holds SKIP until the next strobe, and SKIP is held low while ACTIVE is low.
 
 | Figure (skip bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| threshold above VREF, mV | 7.81 | 6.60 | 9.07 |
-| hysteresis, mV | 2.45 | 2.16 | 2.80 |
-| SKIP edges on the slow ramp | 2 | 2 | 2 |
-| delay for a 10 mV overdrive at FB, ns | 22.3 | 21.3 | 24.0 |
-| overdrive reaching FB 5 ns after the rail step, mV | 9.52 | 9.62 | 9.40 |
-| supply current, FB 20 mV below the threshold, uA | 9.27 | 9.29 | 9.30 |
-| supply current while skipping, uA | 9.47 | 9.49 | 9.76 |
+| level above VREF at FB, rising ramp, mV | 2.10 | 4.58 | 1.42 |
+| level above VREF at FB, last fall on the falling ramp, mV | 4.16 | -3.96 | 3.53 |
+| SKIP edges on the ramp | 36 | 2 | 60 |
+| strobe to SKIP rising, 5 mV above the level, ns | 1.20 | 4.69 | 0.76 |
+| strobe to SKIP falling, 5 mV below the level, ns | 1.12 | 4.25 | 0.73 |
+| highest SKIP while ACTIVE is low, mV | 0.7 | 1.0 | 4.4 |
+| supply current, FB below the level, uA | 6.85 | 6.16 | 8.41 |
+| supply current while skipping, uA | 7.27 | 5.94 | 9.06 |
 
-The threshold sigma is 2.49 mV over 30 seeds (mean 8.1 mV, range 3.2 to 13.5 mV), from a threshold-only ramp deck at tt with the kit's mismatch models, run outside signoff. The skip bench's own 20-sample run has not been made for this version.
+Over 20 samples at tt the rising level has a sigma of 2.79 mV (mean -1.0 mV, range -7.6 to 3.0 mV), read from the sample logs of the skip bench: the row itself was not judged, because two samples lost their delay measure when the toggling put the first rising edge far from the middle of the band. The delay steps have since been centred between the rising and falling levels. The lowest sample sits at the start of the ramp, so its level may lie lower still.
 
-The bench drives FB through the divider from an ideal rail source, so the delay includes the divider's fast path. The threshold is read at FB 50 ns before each SKIP edge, ahead of any kickback, on a rail ramp of 0.7 mV/us. The step starts 20 mV below the measured threshold and ends 10 mV above it, with a 1 ns edge at the rail. The output load is 30 fF for the SKIP inputs of both comparators and the amplifier.
+The bench drives the rail through the divider and runs the amplifier with its pair, so the copies see the pair's real drain currents and the amplifier's skip hold. The strobes come from bench sources through 1 kohm with 0.2 ns edges, one per half cycle at 13.56 MHz, each falling as the other rises. The level is FB less VREF at the first SKIP edge of a rail ramp of 3 mV/us. The delay runs from a strobe at the latch pin to SKIP, each way, with FB 5 mV beyond the middle of the rising and falling levels and the copies settled (the strobes pause for 1 us around each FB step). The output load is 40 fF.
 
-## Start-up detector
+### Open points
 
-A string of 30 units of 60 kohm divides VDDA. The handover comparator compares the tap at 21/30 with VREF, so ACTIVE rises at 1.29 V. A PMOS shorts the top three units while active, which moves the tap to 21/27 and the fall to 1.16 V. A second comparator on the 14/27 tap says the rail is good above 1.736 V, the middle of the READY window (1.71 to 1.76 V). The bottom segment is 2% longer than 14 units, to take up the shorting device's resistance.
+- On the ramp SKIP toggles at successive strobes near the level at tt and ff_hot (36 and 60 edges), and at ss_cold the up and down levels sit 8.5 mV apart. The path from FB to the latch lags by 130 to 190 ns for a 10 mV step at FB (scratch step deck, tt, schematic), about 50 ns at the PD nodes and the rest in the preamplifier, and we take the lag to be the main cause. It has not been separated from the adaptive tail, which moves the copy currents by up to 13 times while FB moves. The kick paths that made the latch toggle before are described in the skip latch toggling note.
+- The same lag lets two or three pulses through before the first skip. In the whole circuit at 4.5 V and 0.1 mA the rail runs in bursts of three pulses every 1.2 us between 1.775 and 1.905 V, a worst cycle average of +100 mV (rectifier bench, tt, scratch merge with the comparator branch, schematic, with 100 fF in the edge-pulse delays). With 25 fF it reads +100.7 mV.
+- At ss_cold the decision takes 4.3 to 4.7 ns. The held inputs sit near the NMOS load's gate voltage, which leaves the PMOS latch inputs little overdrive at -40 C, and that is the first thing to check.
+- The supply current is 5.9 to 9.1 uA against the 6 uA budget. The copies take 1 uA, and we estimate that most of the rest is switching at 27 MHz in the edge pulses, the latch and the hold capacitors.
+
+## Start-up and overdrive detector
+
+A string of 30 units of 60 kohm divides VDDA. The handover comparator compares the tap at 21/30 with VREF, so ACTIVE rises at 1.29 V. A PMOS shorts the top three units while active, which moves the tap to 21/27 and the fall to 1.16 V. A second comparator on the 14/27 tap says the rail is good above 1.736 V, the middle of the READY window (1.71 to 1.76 V). The bottom segment is 2% longer than 14 units, to take up the shorting device's resistance, and is split at 8.3/27 for the dropout reference.
 
 The handover comparator has a resistor load and drains its VREF side to VDDA, so its decision node sits at VDDA with any supply below the threshold and ACTIVE stays low from 0 V. The rail-good comparator has a PMOS mirror load instead, and its gain stage is two load units at the tail current, so it trips at balance at every corner. Its mirror collapses at low supply, which is harmless because READY also needs DONE, and DONE is low while passive.
 
@@ -123,13 +136,28 @@ The bench ends with VDDA ramped down to 1.15 V and held. The bias outputs are lo
 
 At tt and ss_cold the rail is below the falling level, so the circuit is passive, VCTL is tied to VDDA and SKIP is held low. At ff_hot the circuit stays active, VCTL sits at the lower clamp (full conduction) and SKIP is low, as the FB tap is far below VREF. The bias outputs lose 12 to 18% against their value at 1.8 V, because the 0.45 V left across the output PMOS is less than the reference's own drop.
 
-The overdrive (dropout) clamp is not in this version: the tank pins reach the detector but are unused. Because the lower clamp already holds VCTL at the minimum turn-off threshold without winding the integrator up, a dropout detector would only add a higher clamp level for that case.
+### Overdrive
+
+In dropout the rail sits near the tank peak, and the detector then holds VCTL at the minimum turn-off threshold. Each tank pin is divided by three (2 and 1 Mohm of poly, with 50 and 100 fF across them so that the tap follows the 13.56 MHz peak). Both taps face the 8.3/27 tap of the string in one NMOS pair of 0.25 uA, so the higher pin takes the tail near its peak. While the pins peak about 0.23 V above the reference, a PMOS copy charges SEEN (0.2 pF) at every half cycle, against a sink of 0.125 uA. Once they stop, SEEN falls within about 1.5 us and DROPOUT rises. While ACTIVE and DROPOUT are high, SOFT is high, so the amplifier's soft-start push holds VCTL at its lower clamp, and the clamp keeps the integrator from winding up.
+
+| Figure (overdrive bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip, tank peak above the rail, mV | 175 | 260 | 175 |
+| release, tank peak above the rail, mV | 413 | 544 | 394 |
+| highest DROPOUT at a 2.4 V peak, mV | 0.07 | 0.05 | 0.08 |
+| VCTL before the trip, V | 0.441 | 0.291 | 0.647 |
+| VCTL held in dropout, V | 0.312 | 0.244 | 0.366 |
+| detector supply current at a 2.4 V peak, uA | 3.18 | 2.85 | 3.75 |
+
+The overdrive bench holds VDDA at 1.8 V and drives each pin with one half of a sine at 13.56 MHz through 300 ohm into 3 pF. The peak holds at 2.4 V, falls at 20 mV/us from 2.2 to 1.9 V and comes back to 2.4 V. VREF sits 20 mV below the tap, so the amplifier (with its pair, divider and the skip latch) pulls VCTL upwards against the detector. The trip and release levels are the tank peak less the rail where DROPOUT crosses half of VDDA, and the held VCTL is read at the end of the 1.9 V hold.
+
+The release lies 0.22 to 0.28 V above the trip, because SEEN has to recharge through the pulses near each peak and the peak is still rising meanwhile. Note that the push holds VCTL 30 to 60 mV below the amplifier's own lower clamp (amp bench), since the clamp device has to carry the 4 uA push. At ss_cold the trip is 260 mV above the rail, 10 mV outside the limit. Moving the reference from 8.6/27 to 8.3/27 lowered the trip by 45 mV at tt but only by 13 mV at ss_cold, which suggests that the detection itself, not the reference, sets it there.
 
 ## Feedback divider
 
 Two strings of four 112 kohm units (res_xhigh_po, W 1.41 um, L 76 um) give 900 kohm. A layout interleaves them as T B T B B T B T. Every bench starts the divider from a transient, because the poly units can give a false operating point.
 
-A 2 pF MIM capacitor sits across each half, with a 0.15 pF trim across the top half that stands for the gate load on FB (the amplifier pair, the skip inputs and the wire). A rail step then reaches FB within a few ns at about 98% of its dc share (skip bench, all three corners), where 225 kohm against the gate load alone took about 60 ns. The dc ratio and its matching are set by the resistors as before. Note that the tap now settles with a time constant near 1 us from a preset rail, so a deck that starts VDDA at 1.8 V with `uic` should also set FB to 0.9 V.
+A 2 pF MIM capacitor sits across each half, with a 0.15 pF trim across the top half that stood for the gate load on FB (the amplifier pair, the skip comparator's inputs and the wire). A rail step then reached FB within a few ns at about 98% of its dc share (the earlier skip bench, all three corners), where 225 kohm against the gate load alone took about 60 ns. The skip latch no longer loads FB, so the trim is now larger than the load it stands for. The dc ratio and its matching are set by the resistors as before. Note that the tap now settles with a time constant near 1 us from a preset rail, so a deck that starts VDDA at 1.8 V with `uic` should also set FB to 0.9 V.
 
 | Figure (divider bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -152,18 +180,18 @@ IBIAS feeds a unit diode whose gate is NB, through 37 kohm of poly so that kicks
 
 | Block | Current, uA | Run |
 |---|---|---|
-| amplifier | 6.88 | amp bench, tt |
-| skip comparator | 9.27 | skip bench, tt |
-| start-up detector | 2.93 | detector bench, tt |
+| amplifier | 11.2 | amp bench, tt |
+| skip latch, strobes at 13.56 MHz | 6.85 | skip bench, tt |
+| start-up and overdrive detector | 3.18 | overdrive bench, tt |
 | divider | 2.00 | divider bench, tt |
 | bias tree, own | 2.01 | amp bench, tt |
 | ICP plus ICN | 20.7 | amp bench, tt |
 
 ## Not yet shown
 
-- A settled rail at 2 mA without skipping. The skip hold no longer kicks VCTL and the skip decision is fast, but runs of 12 to 16 pulses still alternate with a few skipped half cycles. The worst cycle average is 25.8 mV low and the leveler spread is 1.8% (rectifier bench, tt, 2.6 V, 2 mA, schematic). At 2 mA each pulse leaves a 37 mV sawtooth on the rail, whose peaks reach about 18 mV above its mean and so pass the skip level 16 mV above regulation. SKIP has to be taken on the rail just before turn-on.
-- The skip threshold sigma on the skip bench's own 20-sample run for this version.
-- The loop with the rectifier's own gain from VCTL to rail current, at 1 and 2 mA. The adaptive tail raises the loop gain for large errors, so load steps and start-up have to be run on the whole circuit at every corner.
+- A rail within 40 mV at light load. The skip decision lags FB by five half cycles (see the skip latency note), and the whole circuit at 4.5 V and 0.1 mA reads +100.7 mV, with rail_max_v 1.933 V (rectifier bench, tt, scratch merge with the comparator branch, schematic).
+- The loop with the rectifier's own gain from VCTL to rail current at 2 mA, and at ss_cold and ff_hot. At 1 mA and tt the load step rings 0% and droops 24.9 mV after the step back up (loadstep bench, tt, scratch merge with the comparator branch, schematic).
 - The READY level under mismatch. The detector bench has no sampled row yet.
-- VCTL moving 0.3 V within 2 us for FB errors below about 50 mV, and at ff_hot for any error.
-- The amplifier and skip comparator at 1.15 V with ACTIVE high at ss_cold, which cannot occur because ACTIVE falls at 1.20 V there. Their own benches assume a 1.8 V supply and do not trip at 1.15 V.
+- VCTL moving 0.3 V within 2 us for FB errors below about 50 mV, and at tt and ff_hot for any error.
+- The amplifier and skip latch at 1.15 V with ACTIVE high at ss_cold, which cannot occur because ACTIVE falls at 1.20 V there.
+- The detector bench holds ACP at VDDA and ACN at ground, so its overdrive path sees a pin at the rail; the overdrive bench covers that path.
