@@ -110,16 +110,18 @@ A timer capacitor is held at VDDA while passive and discharged by 0.12 uA once A
 | Figure (detector bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ACTIVE rises at VDDA, V | 1.292 | 1.325 | 1.254 |
-| ACTIVE falls at VDDA, V | 1.167 | 1.199 | 1.136 |
+| ACTIVE falls at VDDA, V | 1.167 | 1.199 | 1.135 |
 | hysteresis, mV | 125 | 126 | 119 |
-| highest ACTIVE below VDDA of 1.25 V, V | 0.030 | 0.046 | 0.200 |
-| handover delay at 1.5 V/us, us | 0.011 | 0.018 | 0.019 |
-| SOFT high, us | 7.5 | 10.3 | 5.9 |
-| VCTL from handover to the lower clamp, us | 3.2 | 2.1 | 3.7 |
+| highest ACTIVE below VDDA of 1.25 V, V | 0.031 | 0.048 | 0.200 |
+| handover delay at 1.5 V/us, us | 0.009 | 0.015 | 0.007 |
+| SOFT high, us | 7.4 | 38.2 | 5.8 |
+| VCTL from handover to the lower clamp, us | 3.6 | 2.7 | 4.0 |
 | READY rises at VDDA, V | 1.736 | 1.735 | 1.736 |
-| supply current, uA | 2.93 | 2.66 | 3.47 |
+| supply current, uA | 3.24 | 2.80 | 3.88 |
 
-The bench loads the detector with the amplifier, its pair and divider, and the skip comparator. The handover delay is now taken from the rising level measured on the slow ramp, since that level sits below 1.3 V at ff_hot.
+SOFT now also follows DROPOUT. The detector bench holds ACP at a steady 1.8 V, so its pin never peaks above the dropout reference by the margin the detector needs, and at ss_cold DROPOUT kept SOFT high for 38.2 us. This is a limit of the bench's steady pin rather than of the soft-start timer, which is unchanged, but it has not been checked on its own.
+
+The bench loads the detector with the amplifier, its pair and divider, and the skip latch without strobes. The handover delay is now taken from the rising level measured on the slow ramp, since that level sits below 1.3 V at ff_hot.
 
 VCTL reaches the lower clamp sooner after handover than before (2.1 to 3.7 us against 5.7 to 6.7 us), because the bench holds the rail at 1.7 V, where FB is 50 mV below VREF and the adaptive tail adds its own pull to the soft-start push. With a rail rising through regulation the amplifier pulls the other way, so soft start has to be judged on the whole circuit.
 
@@ -131,10 +133,10 @@ The bench ends with VDDA ramped down to 1.15 V and held. The bias outputs are lo
 |---|---|---|---|
 | ACTIVE, V | 0.000 | 0.000 | 1.150 |
 | VCTL, V | 1.137 | 1.126 | 0.277 |
-| highest SKIP, V | 0.003 | 0.000 | 0.000 |
+| highest SKIP, V | 0.000 | 0.000 | 0.000 |
 | ICP and ICN, uA each | 9.12 | 8.43 | 9.30 |
 
-At tt and ss_cold the rail is below the falling level, so the circuit is passive, VCTL is tied to VDDA and SKIP is held low. At ff_hot the circuit stays active, VCTL sits at the lower clamp (full conduction) and SKIP is low, as the FB tap is far below VREF. The bias outputs lose 12 to 18% against their value at 1.8 V, because the 0.45 V left across the output PMOS is less than the reference's own drop.
+At tt and ss_cold the rail is below the falling level, so the circuit is passive, VCTL is tied to VDDA and SKIP is held low. At ff_hot the circuit stays active, VCTL sits at the lower clamp (full conduction) and SKIP is low, though the bench gives the latch no strobes to decide on. The bias outputs lose 12 to 18% against their value at 1.8 V, because the 0.45 V left across the output PMOS is less than the reference's own drop.
 
 ### Overdrive
 
