@@ -21,12 +21,18 @@
 .param drive_power={1.8*(drive_load + 1e-4)/0.72}
 .param drive_estimate={drive_peak*(1 + 330*2*drive_power/(drive_peak*drive_peak))/2.32}
 .param step_estimate={step_peak*(1 + 330*2*drive_power/(step_peak*step_peak))/2.32}
-.param drive_cold={drive_ss_cold(drive_peak, drive_load) > 0 ? drive_ss_cold(drive_peak, drive_load) : drive_estimate}
-.param drive_typical={drive_tt(drive_peak, drive_load) > 0 ? drive_tt(drive_peak, drive_load) : drive_estimate}
-.param drive_hot={drive_ff_hot(drive_peak, drive_load) > 0 ? drive_ff_hot(drive_peak, drive_load) : drive_estimate}
-.param step_cold={drive_ss_cold(step_peak, drive_load) > 0 ? drive_ss_cold(step_peak, drive_load) : step_estimate}
-.param step_typical={drive_tt(step_peak, drive_load) > 0 ? drive_tt(step_peak, drive_load) : step_estimate}
-.param step_hot={drive_ff_hot(step_peak, drive_load) > 0 ? drive_ff_hot(step_peak, drive_load) : step_estimate}
+.param table_cold={drive_ss_cold(drive_peak, drive_load)}
+.param table_typical={drive_tt(drive_peak, drive_load)}
+.param table_hot={drive_ff_hot(drive_peak, drive_load)}
+.param table_step_cold={drive_ss_cold(step_peak, drive_load)}
+.param table_step_typical={drive_tt(step_peak, drive_load)}
+.param table_step_hot={drive_ff_hot(step_peak, drive_load)}
+.param drive_cold={table_cold > 0 ? table_cold : drive_estimate}
+.param drive_typical={table_typical > 0 ? table_typical : drive_estimate}
+.param drive_hot={table_hot > 0 ? table_hot : drive_estimate}
+.param step_cold={table_step_cold > 0 ? table_step_cold : step_estimate}
+.param step_typical={table_step_typical > 0 ? table_step_typical : step_estimate}
+.param step_hot={table_step_hot > 0 ? table_step_hot : step_estimate}
 Bstart start 0 V = {typed} == 0 ? {drive_estimate} :
 + time < {step_at} ? (temper < -10 ? {drive_cold} : (temper > 50 ? {drive_hot} : {drive_typical})) :
 + (temper < -10 ? {step_cold} : (temper > 50 ? {step_hot} : {step_typical}))
