@@ -14,10 +14,12 @@ Xctlsink SENSEOFF VCTL SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=
 Xoffenable SINKOFF ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-GATE FRONT END
-* The turn-on device is biased from a tap 115 mV below the reference gate, which
-* sets the turn-on anticipation.
-* 46 kohm, 115 mV tap
-Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_xhigh_po_0p35 L=7
+* The turn-on device is biased from a tap 128 mV below the reference gate, which
+* sets the turn-on anticipation. The tap is res_high_po because the kit's
+* res_xhigh_po model turns negative above about 100 V across a short body, and
+* ngspice can jump into that false state and hold it.
+* 51 kohm at tt, 128 mV tap
+Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_high_po_0p35 L=50.7
 * 130 fF against pin coupling
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * matched unit

@@ -1,43 +1,66 @@
 # Rail collapse with the well below the rail
 
-The design review (R5) saw the first circuit collapse at ff_hot, 2.6 V and 2 mA: a well tie still on after its pin fell below the rail dragged the well 0.8 to 0.9 V below the rail, the gate followed the well, the switch conducted backwards and VDDA drew 6 mA until the rail sat at 0.3 V. The current design still collapses at tt, with the same signature, and the path of the VDDA current is not found yet.
+Each n-well is held by its bulk selector and two switched ties, and the gate driver's pull-up runs from the well. The design review (R5) saw the first circuit collapse at ff_hot, 2.6 V and 2 mA, with a well 0.8 to 0.9 V below the rail, the gate following it and VDDA drawing several mA until the rail sat at 0.3 V. Later cells collapsed the same way at tt. The cause is not the well circuit. It is a false state of the kit's res_xhigh_po model in the comparator's anticipation tap, reached by the simulator within one time step.
 
-## Runs
+## Signature
 
-| Run | Design | Result |
-|---|---|---|
-| rectifier, ff_hot, 2.6 V, 2 mA | first circuit, with 0 V sense sources added | regulated from 5 to 19 us (rail 1.78 to 1.81 V, VDDA 0.13 to 0.14 mA, lowest well 1.33 V), so the review's collapse was not reproduced |
-| rectifier, tt, 2.6 V, 2 mA | ties on the detector, commit d3462fa | collapse at 18.82 us, rail 1.31 V at 19 us |
-| rectifier, ff_hot, 2.6 V, 2 mA | commit d3462fa | regulated, rail +15.8 mV |
-| rectifier, tt, 2.6 V, 2 mA | break before make, commit f7a1f56 | collapse at 7.58 us, rail 0.3 to 0.8 V afterwards |
-| rectifier, ff_hot, 2.6 V, 2 mA | commit f7a1f56 | regulated, rail -27.6 mV |
-| rectifier, tt, 2.6 V, 2 mA | f7a1f56 with a 30 uA turn-off sink (threshold 102 mV at tt, not committed) | regulated to 20 us, rail -66.9 mV (cycle average farthest from 1.8 V), reverse 0.01% |
-| rectifier, tt, 4.5 V, 0.1 mA | same, 30 uA sink | regulated to 10 us, then collapse at 10.6 us on the P side (VDDA 6 to 17 mA, well 1.2 V) |
-| rectifier, tt, 2.6 V, 2 mA | 25 uA sink, not committed | regulated, rail -29.9 mV, efficiency 79.0% |
-| rectifier, tt, 4.5 V, 0.1 mA | 25 uA sink | regulated, rail +47.2 mV |
-| rectifier, ff_hot, 2.6 V, 2 mA | 25 uA sink | regulated, rail -24.8 mV, efficiency 78.7% |
-| rectifier, ss_cold, 2.6 V, 2 mA | 25 uA sink | collapse, rail -969 mV |
-| rectifier, ss_cold, 2.6 V, 2 mA | commit f7a1f56 | regulated, rail -23.2 mV, efficiency 80.7% |
+In the rectifier bench at tt, 2.6 V and 2 mA (cells of commit 16b5e97, schematic), the N side collapses at 7.581 us. A full-conduction pulse is ending and the switch is still on while its pin falls through the rail:
 
-All runs are schematic, `signoff sim` or a scratch copy of its deck with more nodes saved.
+| Time (us) | ACN (V) | VOUT (V) | WELLN (V) | GATEN (V) | VOUT current (mA) | VDDA current (mA) |
+|---|---|---|---|---|---|---|
+| 7.5798 | 1.884 | 1.831 | 1.885 | 0.000 | +6.3 | 0.05 |
+| 7.5812 | 1.808 | 1.832 | 1.151 | -0.009 | -4.4 | -4.9 |
+| 7.5821 | 1.822 | 1.826 | 0.832 | -0.038 | -2.2 | 18.9 |
+| 7.59 | 1.589 | 1.766 | 1.199 | 1.169 | -0.1 | 13.2 |
 
-## Sequence
+From there VDDA supplies 11 to 14 mA with the well near 1.1 V, and the rail falls to 0.23 V by 9 us. The signoff run of the same cells reads a rail of -1070.5 mV, a quiescent current of 2420 uA and a well margin of -997 mV.
 
-Both tt collapses start at the end of a full-conduction pulse, while the switch is still on and its pin falls through the rail.
+## Path of the VDDA current
 
-- Commit d3462fa, P side (scratch rerun with internal nodes saved): STOP began to rise, and LIFT was pulled down from ON2 while DRIVE was still high, so the pull-up and the pull-down conducted together from the well. The well fell from 1.89 to 1.17 V within about 1 ns with the pin-side tie still on. The pull-up then lifted the gate only to the well (0.5 V at first), and the switch conducted 4.5 to 6.4 mA backwards from VOUT into the pin.
-- Commit f7a1f56, N side (rectifier record): the well fell from 1.89 to 1.15 V within one 1.4 ns simulator step while the gate was still at 0 V and the switch current reversed from +6 to -4 mA.
+We reran the bench's deck unchanged apart from extra `.save` lines for node voltages and for the `id`, `ibs` and `ibd` of the kit instances (for example `@m.xdut.xcore.xcomparatorn.xref.msky130_fd_pr__pfet_g5v0d10v5[id]`), stopped at 9 us. Saves do not touch the matrix, so the run collapsed at the same step as the original. In that step the N comparator's bias nodes jumped from 0.77 V (GATEBIAS) and 0.66 V (ONBIAS) to -45.3 V and +57 V, and by 7.59 us they sat at -30.7 V and +80.5 V. ONBIAS then climbed to 353 V at 8 us and 739 V at 9 us. The P comparator stayed at 0.71 V and 0.59 V.
 
-In both cases the rail-side tie then came on with the pin below the rail, and VDDA supplied 11 to 14 mA for as long as the record was read, while the well stayed at 1.0 to 1.2 V and the gate followed it within 50 mV. In the f7a1f56 run the rail fell from 1.8 to 0.73 V within about 0.25 us and stayed between 0.2 and 0.8 V to the end of the run.
+At 7.59 us the current runs as follows:
 
-## Where the VDDA current goes
+| Branch | Current (mA) |
+|---|---|
+| VDDA to WELLN through the rail-side tie (Xrailtie) | 9.44 |
+| WELLN to GATEBIAS through impact ionization in the reference device (Xref, 32 V from source to drain) | 9.42 |
+| VDDA to GATEBIAS through the reference device's channel | 3.60 |
+| total from VDDA, against 13.2 mA in the record | 13.04 |
 
-Not found. In the f7a1f56 record the 11 to 14 mA leaves the IP to ground: the pin currents stay balanced over each cycle and the VOUT current is 1 to 2 mA. The candidates that remain are a static fight in the gate driver of the low-well side (pull-up from the well and pull-down both on; by hand, the 100 um pull-down at 1.8 V of gate drive and 1.1 V of drain carries about 11 mA) and a path in the control blocks once VDDA has sagged. Two reruns with 0 V sources in the tie, selector, pull-up, pull-down and switch branches did not collapse, since the small change of the netlist changes the simulator's steps. A scratch probe of the core alone at tt, with the P well and gate preset to 1.1 V, VDDA and VOUT held at 1.8 V and the pins driven by 30 ohm sources, recovered within 300 ns, so the state needs the rail to sag with the rest of the circuit.
+The two reference-device figures come from an operating point of Xref alone with its terminals forced to the stuck state (source 1.8 V, gate and drain -30.7 V, well 1.22 V), which gives an `id` of 3.61 mA and an `isub` of 9.42 mA. The same check with the anticipation resistor between -30.7 V and +80.5 V shows 12.9 mA running through it from GATEBIAS up to ONBIAS, so the model delivers about 1.4 W. Its body resistance is scaled by a voltage coefficient that falls towards zero, and below it, as the voltage across a short xhigh body reaches about 100 V. Xrefsink takes 2.3 mA at 80.5 V on its drain. The rest of the return from ONBIAS was not traced.
 
-## Fix so far
+The other candidates carry little at 7.59 us:
 
-- The ties no longer read the switch gate, so no tie can be held on by its own well.
-- The gate driver is break-before-make, which removes the fight at turn-off seen in the d3462fa run.
-- A higher minimum turn-off threshold ends a full-conduction pulse before the switch current reverses, which removes the trigger that both tt collapses shared. It is not in the committed cells: with a 25 uA sink both tt runs regulated, but ss_cold at 2.6 V and 2 mA collapsed (rail -969 mV, VDDA 1.65 mA) and the ron bench no longer holds the switch on (see the note on the ron bench), and with a 30 uA sink tt at 4.5 V and 0.1 mA collapsed. The committed cells keep the 17.5 uA sink, which regulated at ss_cold (rail -23.2 mV) and collapsed at tt at 2.6 V and 2 mA.
+- The pin-side tie is off (TIE 1.76 V) and carries under 1 nA, so both ties are never on together.
+- The pull-up and the pull-down do not fight, since DRIVE is at 0 V and the pull-up carries 89 uA into the gate.
+- The switch carries 17 uA and its junctions under 0.1 uA.
+- The passive gate tie (Xtiep) carries 0.16 uA.
 
-The state itself (well near 1.1 V, VDDA current above 10 mA) has not been shown to be impossible, so the runs above do not prove that no trigger remains. The next step is a rerun that saves device currents through `.save` of the internal model instances rather than added sources, so that a collapsing run itself is kept.
+The well drop is therefore a consequence: the reference device's substrate current pulls the well down, the switch gate follows it, and the rail-side tie feeds the loss from VDDA. The earlier reruns with 0 V sense sources did not collapse because they changed the steps, not the circuit.
+
+## Fix
+
+The anticipation tap (Xanticipate) is now `res_high_po_0p35` with L = 50.7 um, a linear model, sized to the 51.4 kohm that the former `res_xhigh_po_0p35` (L = 7 um) had at tt in an operating-point check. The tap stays at 128 mV at 2.5 uA, so the comparator's thresholds do not move at tt. Neither tie drive nor the driver changed.
+
+No other state holds the well low: with a linear tap GATEBIAS cannot leave the supply range, Xref then carries its 2.5 uA, and the rail-side tie restores the well once the pin is below the rail.
+
+## Results
+
+Rectifier bench, schematic, cells of this change:
+
+| Corner, condition | Rail (mV) | Efficiency (%) | Reverse (%) | Quiescent (uA) | Well margin (mV) |
+|---|---|---|---|---|---|
+| tt, 2.6 V, 2 mA | -31.3 | 80.4 | 0.0003 | 120.3 | -534 |
+| ss_cold, 2.6 V, 2 mA | -23.1 | 80.5 | 0 | 119.3 | -587 |
+| ff_hot, 2.6 V, 2 mA | -29.1 | 79.3 | 0 | 135.3 | -498 |
+| tt, 4.5 V, 0.1 mA | +48.5 | 30.7 | 0.24 | 94.4 | -618 |
+
+None of these runs collapsed. The tt run at 4.5 V and 0.1 mA still misses the 40 mV rail row, as it did before the change (+51.0 mV), which is the light-load regulation and not this failure. The ron bench still reads 12.08 ohm at tt and 11.21 ohm at ss_cold (schematic).
+
+The well still falls 0.5 to 0.6 V below the higher of its pin and the rail at the end of a pulse, which is the late release of the pin-side tie (see the note on the tie release), not this failure.
+
+## Open points
+
+- The amplifier's zero resistor and the bias tree's isolation resistor are also short res_xhigh_po bodies (32.6 um and 5 um at 0.35 um). They see under 2 V in normal operation, but a bad step can reach the same state, so they should move to res_high_po as well.
+- The collapses recorded before this fix (tt at 4.5 V and 0.1 mA with a 30 uA turn-off sink, ss_cold at 2.6 V and 2 mA with a 25 uA sink) showed the same signature and were not rerun.
