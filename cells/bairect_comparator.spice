@@ -16,8 +16,8 @@ Xoffenable SINKOFF ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.
 * COMMON-GATE FRONT END
 * The turn-on device is biased from a tap 128 mV below the reference gate, which
 * sets the turn-on anticipation. The tap is res_high_po because the kit's
-* res_xhigh_po model turns negative above about 100 V across a short body, and
-* ngspice can jump into that false state and hold it.
+* res_xhigh_po model of a short body has a false state near 100 V, where its
+* resistance turns negative, and ngspice can jump into it and stay there.
 * 51 kohm at tt, 128 mV tap
 Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_high_po_0p35 L=50.7
 * 130 fF against pin coupling

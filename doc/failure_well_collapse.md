@@ -41,9 +41,9 @@ The well drop is therefore a consequence: the reference device's substrate curre
 
 ## Fix
 
-The anticipation tap (Xanticipate) is now `res_high_po_0p35` with L = 50.7 um, a linear model, sized to the 51.4 kohm that the former `res_xhigh_po_0p35` (L = 7 um) had at tt in an operating-point check. The tap stays at 128 mV at 2.5 uA, so the comparator's thresholds do not move at tt. Neither tie drive nor the driver changed.
+The anticipation tap (Xanticipate) is now `res_high_po_0p35` with L = 50.7 um, a linear model, sized to the 51.4 kohm that the former `res_xhigh_po_0p35` (L = 7 um) had at tt in an operating-point check. The tap stays at 128 mV at 2.5 uA. Neither tie drive nor the driver changed.
 
-No other state holds the well low: with a linear tap GATEBIAS cannot leave the supply range, Xref then carries its 2.5 uA, and the rail-side tie restores the well once the pin is below the rail.
+We found no other branch that can hold the well low. With a linear tap GATEBIAS stays within the supplies, so Xref carries only its 2.5 uA, and the rail-side tie restores the well once the pin is below the rail.
 
 ## Results
 
@@ -56,11 +56,25 @@ Rectifier bench, schematic, cells of this change:
 | ff_hot, 2.6 V, 2 mA | -29.1 | 79.3 | 0 | 135.3 | -498 |
 | tt, 4.5 V, 0.1 mA | +48.5 | 30.7 | 0.24 | 94.4 | -618 |
 
-None of these runs collapsed. The tt run at 4.5 V and 0.1 mA still misses the 40 mV rail row, as it did before the change (+51.0 mV), which is the light-load regulation and not this failure. The ron bench still reads 12.08 ohm at tt and 11.21 ohm at ss_cold (schematic).
+None of these runs collapsed. A scratch copy of the tt run at 2.6 V and 2 mA with the maximum step cut from 2 to 1.3 ns, which moves every time step, regulated to 12 us as well (rail 1.733 to 1.860 V, VDDA current never above 5.9 mA, lowest well 1.21 V). The tt run at 4.5 V and 0.1 mA still misses the 40 mV rail row, as it did before the change (+51.0 mV), which is the light-load regulation and not this failure. The ron bench still reads 12.08 ohm at tt and 11.21 ohm at ss_cold (schematic).
 
 The well still falls 0.5 to 0.6 V below the higher of its pin and the rail at the end of a pulse, which is the late release of the pin-side tie (see the note on the tie release), not this failure.
+
+The comparator bench at tt (schematic) moves little. The longer body adds parasitic capacitance on GATEBIAS, which we take to be the reason for the 0.18 ns of extra turn-off delay.
+
+| Figure | res_xhigh_po tap, commit 16b5e97 | res_high_po tap |
+|---|---|---|
+| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 120.2 / 117.0 / 92.1 / 71.2 | 119.7 / 116.7 / 92.4 / 69.3 |
+| minimum turn-off threshold (mV) | 47.0 | 47.1 |
+| turn-off delay at 6 mV/ns (ns) | 4.58 | 4.76 |
+| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.224 | 0.200 |
+| turn-on overshoot, VCTL = 1.45 V (V) | 0.454 | 0.457 |
+| shortest pulse, VCTL = 1.45 V (pC) | 249.3 | 249.0 |
+| well margin (mV) | -620 | -622 |
+| VDDA current, VCTL = 0, per side (uA) | 53.2 | 50.8 |
+| strobe lead, peak 2.2 V / 3.6 V (ns) | 5.03 / 3.56 | 4.76 / 3.07 |
 
 ## Open points
 
 - The amplifier's zero resistor and the bias tree's isolation resistor are also short res_xhigh_po bodies (32.6 um and 5 um at 0.35 um). They see under 2 V in normal operation, but a bad step can reach the same state, so they should move to res_high_po as well.
-- The collapses recorded before this fix (tt at 4.5 V and 0.1 mA with a 30 uA turn-off sink, ss_cold at 2.6 V and 2 mA with a 25 uA sink) showed the same signature and were not rerun.
+- The collapses recorded before this fix with a raised turn-off sink (tt at 4.5 V and 0.1 mA with 30 uA, where VDDA drew 6 to 17 mA with the well at 1.2 V, and ss_cold at 2.6 V and 2 mA with 25 uA) were not rerun, so we do not know whether they were the same model state.
