@@ -1,6 +1,6 @@
 # Rail collapse with the well below the rail
 
-Each n-well is held by its bulk selector and two switched ties, and the gate driver's pull-up runs from the well. The design review (R5) saw the first circuit collapse at ff_hot, 2.6 V and 2 mA, with a well 0.8 to 0.9 V below the rail, the gate following it and VDDA drawing several mA until the rail sat at 0.3 V. Later cells collapsed the same way at tt. The cause is not the well circuit. It is a false state of the kit's res_xhigh_po model in the comparator's anticipation tap, reached by the simulator within one time step.
+Each n-well is held by its bulk selector and two switched ties, and the gate driver's pull-up runs from the well. The design review (R5) saw the first circuit collapse at ff_hot, 2.6 V and 2 mA, with a well 0.8 to 0.9 V below the rail, the gate following it and VDDA drawing several mA until the rail sat at 0.3 V. Later cells collapsed the same way at tt. In the tt collapse traced below the cause is not the well circuit but a false state of the kit's res_xhigh_po model in the comparator's anticipation tap, reached by the simulator within one time step.
 
 ## Signature
 
@@ -28,7 +28,7 @@ At 7.59 us the current runs as follows:
 | VDDA to GATEBIAS through the reference device's channel | 3.60 |
 | total from VDDA, against 13.2 mA in the record | 13.04 |
 
-The two reference-device figures come from an operating point of Xref alone with its terminals forced to the stuck state (source 1.8 V, gate and drain -30.7 V, well 1.22 V), which gives an `id` of 3.61 mA and an `isub` of 9.42 mA. The same check with the anticipation resistor between -30.7 V and +80.5 V shows 12.9 mA running through it from GATEBIAS up to ONBIAS, so the model delivers about 1.4 W. Its body resistance is scaled by a voltage coefficient that falls towards zero, and below it, as the voltage across a short xhigh body reaches about 100 V. Xrefsink takes 2.3 mA at 80.5 V on its drain. The rest of the return from ONBIAS was not traced.
+The two reference-device figures come from an operating point of Xref alone with its terminals forced to the stuck state (source 1.8 V, gate and drain -30.7 V, well 1.22 V), which gives an `id` of 3.61 mA and an `isub` of 9.42 mA. The same check with the anticipation resistor between -30.7 V and +80.5 V shows 12.9 mA running through it from GATEBIAS up to ONBIAS, so the model delivers about 1.4 W. The model scales its body resistance by a voltage coefficient that falls steeply at tens of volts across a short body (from 51 kohm to 1.1 kohm at 120 V in a DC sweep of the same resistor with its substrate at 0 V), and at the stuck state it conducts against the voltage. Xrefsink takes 2.3 mA at 80.5 V on its drain. The rest of the return from ONBIAS was not traced.
 
 The other candidates carry little at 7.59 us:
 
@@ -56,11 +56,11 @@ Rectifier bench, schematic, cells of this change:
 | ff_hot, 2.6 V, 2 mA | -29.1 | 79.3 | 0 | 135.3 | -498 |
 | tt, 4.5 V, 0.1 mA | +48.5 | 30.7 | 0.24 | 94.4 | -618 |
 
-None of these runs collapsed. A scratch copy of the tt run at 2.6 V and 2 mA with the maximum step cut from 2 to 1.3 ns, which moves every time step, regulated to 12 us as well (rail 1.733 to 1.860 V, VDDA current never above 5.9 mA, lowest well 1.21 V). The tt run at 4.5 V and 0.1 mA still misses the 40 mV rail row, as it did before the change (+51.0 mV), which is the light-load regulation and not this failure. The ron bench still reads 12.08 ohm at tt and 11.21 ohm at ss_cold (schematic).
+None of these runs collapsed. A scratch copy of the tt run at 2.6 V and 2 mA with the maximum step cut from 2 to 1.3 ns, which moves every time step, regulated to 12 us as well (rail 1.733 to 1.860 V, VDDA current never above 5.9 mA, lowest well 1.21 V). The tt run at 4.5 V and 0.1 mA still misses the 40 mV rail row, as it did before the change (+51.0 mV in the power stage note), which is the light-load regulation and not this failure. The ron bench still reads 12.08 ohm at tt and 11.21 ohm at ss_cold (schematic).
 
 The well still falls 0.5 to 0.6 V below the higher of its pin and the rail at the end of a pulse, which is the late release of the pin-side tie (see the note on the tie release), not this failure.
 
-The comparator bench at tt (schematic) moves little. The longer body adds parasitic capacitance on GATEBIAS, which we take to be the reason for the 0.18 ns of extra turn-off delay.
+The comparator bench at tt (schematic) moves little. The longer body adds parasitic capacitance on GATEBIAS, which is the likely reason for the 0.18 ns of extra turn-off delay.
 
 | Figure | res_xhigh_po tap, commit 16b5e97 | res_high_po tap |
 |---|---|---|
