@@ -57,8 +57,9 @@ Xdriver VCTL stage1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as
 Xsink VCTL NB GND GND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=3.48 as=3.48 pd=25 ps=25 ; six units, 6 uA
 
 * MILLER NETWORK
-* The resistor sets the proportional gain and puts the zero near 33 kHz.
-Xzero stage1 miller GND sky130_fd_pr__res_xhigh_po w=0.35 l=32.6 ; 240 kohm
+* The resistor sets the proportional gain and puts the zero near 33 kHz. It is
+* res_high_po because a short res_xhigh_po body can jump to a false model state.
+Xzero stage1 miller GND sky130_fd_pr__res_high_po w=0.35 l=240.4 ; 240 kohm
 Xmiller miller VCTL sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
 
 * VCTL CLAMPS
@@ -72,7 +73,7 @@ Xmiller miller VCTL sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
 * Both clamps take VREF through a filter. The lower clamp's gate capacitance
 * carried every VCTL kick onto VREF, which the pair and so the skip latch
 * saw as an input step.
-Xreffilter VREF vrefquiet GND sky130_fd_pr__res_xhigh_po w=0.35 l=27.2 ; 200 kohm
+Xreffilter VREF vrefquiet GND sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm
 Xrefquiet vrefquiet GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 Xfollower VDDA vrefquiet clampgate GND sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=66.3 ps=66.3 ; eight pair units, the pair density at 1 uA
 Xfollowersink clampgate NB GND GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit

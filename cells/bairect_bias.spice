@@ -4,7 +4,7 @@
 * The gate line is fed through a resistor so that kicks on NB from the sinks
 * in other blocks do not reach the high-impedance bias pin.
 Xdiode IBIAS NB GND GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit sink, 1 uA at W/L 0.5
-Xisolate IBIAS NB GND sky130_fd_pr__res_xhigh_po w=0.35 l=5 ; about 37 kohm
+Xisolate IBIAS NB GND sky130_fd_pr__res_high_po w=0.35 l=35.9 ; about 37 kohm
 
 * PMOS REFERENCE
 Xsink PBIAS NB GND GND sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units, 2 uA
