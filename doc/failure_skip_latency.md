@@ -17,8 +17,24 @@ The areas are set by the offset: the skip level must stay within 3 mV sigma of i
 
 Cross-coupled loads at half the diodes and 60 fF hold capacitors gave 237 ns rising and 192 ns falling in the same step deck (tt). The step was placed about the level measured before the change, and the new level was not measured, so the run does not settle the question. The design went back to three quarters and 100 fF.
 
+We then tried three changes, each alone, on the skip bench at tt (schematic, nominal only):
+
+| Change | Level, mV | Ramp edges | Delay, ns | Skip current, uA |
+| --- | --- | --- | --- | --- |
+| none (previous run) | 2.10 | 36 | 1.20 | 6.85 |
+| cross-coupled loads at half the diodes | -1.17 | 78 | 1.60 | 6.86 |
+| no cross-coupled loads | -7.06 | 256 | 129 | 8.00 |
+| tail copies and PD1 dummies at W 4 um, L 2 um | 1.28 | 56 | 1.46 | 9.07 |
+
+- Less preamplifier gain moved the level down and made the ramp chatter worse. We take this to be the latch offset and kickback, which the preamplifier no longer divides. Without the cross-coupled loads the delay steps read 21.4 ns rising and 129 ns falling, so the latch did not decide within a strobe.
+- The step deck put the two gain changes at 56 and 119 ns (half loads) and 53 and 7 ns (no loads), rising and falling, against 130 and 192 ns for the unchanged cells. Those steps sat about the old level of 0.9021 V, which both changes moved, so the figures are not comparable.
+- Quarter-area tail copies shortened the lag to 90 ns rising and 81 ns falling in the step deck (tt, step centred on 0.9021 V at FB). The amplifier bench at tt then read 20.1 uA of amplifier current, a gain above the zero of +8.7 dB and a unity-gain frequency of 6.6 MHz, against 11.2 uA, -2.9 dB and 0.13 MHz before. This is the residual boost at balance described in the control blocks note, so the change was dropped. Gain (90.3 dB), offset (-0.23 mV) and clamps (0.349 V and 1.535 V) still met their rows in that run.
+
+None of these changes was kept, and the whole circuit was not run with them.
+
 ## Next steps
 
 - A higher pair current with smaller output copies in the amplifier (for example 2 uA and eighth copies) halves the PD pole at the same integrator.
-- Cross-coupled loads at half the diodes, with the level trimmed again by the width of the VREF-side copy.
+- Cross-coupled loads at half the diodes need the level trimmed up by about 3 mV, and the ramp chatter must then be checked again, since it doubled at tt.
+- Tail copies of a smaller area need their residual boost at balance removed before they can relieve PD1 and PD2.
 - Tail copies taken from the amplifier's quarter-scale nodes rather than from PD2, which frees PD1 and PD2 of four gates.
