@@ -30,7 +30,7 @@ In the core the selector's rail device, the rail-side tie and the comparator's r
 
 A 5 V PMOS reference diode (1 um) on VDDA carries 2.5 uA mirrored from IB. Two 5 V PMOS sense devices have their sources on the pin and share its gate bias:
 
-- The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 46 kohm res_xhigh_po_0p35. This sets the turn-on anticipation, about -105 mV static at tt. Its sink is 10 uA, drawn from the pin only while the device conducts. Its drain (SENSEON) is read by a 5 V inverter (BELOW), and ABOVE is its 1.8 V complement.
+- The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 51 kohm res_high_po_0p35 (a 128 mV tap at tt). This sets the turn-on anticipation. The resistor was a res_xhigh_po_0p35 of the same value, whose model fell into a false state near 100 V in one time step and caused the latched collapse (see the note on the well collapse). Its sink is 10 uA, drawn from the pin only while the device conducts. Its drain (SENSEON) is read by a 5 V inverter (BELOW), and ABOVE is its 1.8 V complement.
 - The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current, both enabled only while the switch is on. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 10 uA load, so STOP rises when the excess falls below about 2.5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 45 to 65 mV (VCTL = 0), and VCTL = 1.8 V raises it to about 270 mV. Below about 0.8 V VCTL has little effect, and the charge per pulse falls from there to the top of the range.
 
 ### Latch, SKIP and ACTIVE
