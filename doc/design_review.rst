@@ -146,6 +146,137 @@ it.
        ``rail_sigma_skip`` (mismatch at 4.5 V and 0.1 mA): missed (248 mV),
        set by the skip limit cycle rather than the offset, listed.
 
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and as waveforms of ``signoff sim``
+runs, and started from rest once in a separate fixture. Its findings (R5 to
+R14) and the review of the revised plan (V1 to V5) are kept below. The
+results named are from the schematic, in one ``signoff run
+signoff/bairect.toml`` of this tree in the work tree (53.5 minutes on 8
+cores), which is the run that the README's table reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - Latched collapse: at ff_hot, 2.6 V and 2 mA the well fell 0.8 V below
+       the rail, the switch conducted backwards and VDDA drew 6 mA, for good.
+     - blocker
+     - Traced in ``doc/failure_well_collapse.md``: the comparator's
+       anticipation resistor, a short res_xhigh_po body, jumped to a false
+       model state near 100 V in one time step, and the reference device's
+       substrate current then pulled the well down. The resistor is now a
+       res_high_po of the same value, and so are the amplifier's and the bias
+       tree's short bodies. Both well ties now follow the turn-on detector
+       alone, with a rail-side tie added, and the gate driver breaks before
+       it makes.
+     - ``rectifier`` at 2.6 V and 2 mA regulated without collapse at tt,
+       ss_cold and ff_hot in ``signoff sim`` runs of the fixed comparator
+       with the first circuit's amplifier and skip comparator (-31, -23 and
+       -29 mV). In the whole run the same point reads -128 mV
+       at tt (a limit cycle, no collapse), and at ss_cold the rail is left in
+       passive mode near 1.0 V. Rows ``vdda_current`` and ``droop``: missed,
+       listed.
+   * - R6
+     - The light-load budget summed to 40 to 50 mV; +53 mV measured at tt,
+       4.5 V and 0.1 mA.
+     - major
+     - Skip level 0 to 2.5 mV above VREF at FB, shortest pulse 50 pC.
+     - Rows ``rail``, ``skip_threshold`` and ``shortest_pulse``: missed,
+       listed (+101 mV at ff_hot, 4.58 mV at ss_cold, 253 pC).
+   * - R7
+     - Turn-off delay of 4.1 to 4.7 ns and turn-on overshoot of 0.69 to
+       0.86 V give 180 to 189 pC pulses.
+     - major
+     - Not fixed. The shortest pulse is now read at VCTL of 1.45 V, the
+       lowest upper clamp, rather than 1.8 V.
+     - Rows ``turnoff_delay``, ``turnon_overshoot``, ``shortest_pulse``:
+       missed (5.0 ns, 0.54 V, 253 pC), listed.
+   * - R8
+     - The well sits 0.4 to 0.6 V below the rail after each falling edge.
+     - major
+     - Rail-side well tie added. The pin-side tie still releases late, so
+       the well follows the falling pin (``doc/failure_tie_release.md``).
+     - Rows ``well_margin``, ``well_margin_efficiency`` and
+       ``comparator_well_margin``: missed (-601 and -679 mV), listed.
+   * - R9
+     - Quiescent 120 to 131 uA at tt against 110.
+     - major
+     - Not fixed. The detectors are still biased for the whole cycle.
+     - Row ``quiescent``: missed (121 to 143 uA at tt), listed.
+   * - R10
+     - The rail rings at 2 to 3 MHz from the skip and amplifier interplay.
+     - major
+     - Strobed skip latch and a bounded VCTL step a skipped half cycle.
+     - Row ``stability``: met at ss_cold and ff_hot, missed at tt (70.4% at
+       2 mA), listed.
+   * - R11
+     - The overdrive detector was not built.
+     - major
+     - Built in ``bairect_startup``; it holds VCTL at the lower clamp in
+       dropout through the soft-start push.
+     - Rows ``overdrive_clear`` and ``overdrive_hold``: met. Row
+       ``overdrive_trip``: missed at ss_cold (260 mV), listed.
+   * - R12
+     - The READY-load start found its drive with the load absent.
+     - minor
+     - Drives typed per corner and condition from leveled runs with the
+       load on (``benches/drives.py``).
+     - Row ``startup_ready_load``: met at tt and ss_cold, missed at ff_hot
+       (-44.7 mV), listed.
+   * - R13
+     - Rail sigma read 352 mV because samples left regulation.
+     - major
+     - Every sample regulates at 2.6 V and 1 mA.
+     - Row ``rail_sigma``: met (10.77 mV over 20 samples). Row
+       ``rail_sigma_skip``: missed (148 mV), listed.
+   * - R14
+     - One whole sign-off run took 454 CPU-minutes.
+     - major
+     - Typed drives, runs stopped at their settling, one instance per wide
+       device.
+     - ``doc/simulation_time.md``: 384 CPU-minutes for the whole signoff
+       run of this tree, against 200, listed.
+   * - V1
+     - A continuous skip comparator sees the previous pulse's peak.
+     - major
+     - Regenerative latch strobed before each turn-on, no hysteresis.
+     - Rows ``skip_delay`` and ``skip_clean``: missed at ss_cold (4.69 ns)
+       and at tt and ff_hot (36 and 48 edges), listed. The latch's current
+       copies lag FB by 130 to 190 ns (``doc/failure_skip_latency.md``).
+   * - V2
+     - One skip held VCTL at the early-turn-off end; separate skip and
+       amplifier offsets.
+     - major
+     - The latch compares copies of the amplifier pair's drain currents. A
+       skipped half cycle moves VCTL by 4 to 5 mV (amp bench).
+     - Row ``skip_offset_sigma``: missed (3.64 mV), listed.
+   * - V3
+     - The passive rail at ss_cold may sit below the handover level.
+     - major
+     - Confirmed on the first circuit (4 mV of margin at ss_cold against
+       150). The tank-powered gate clamp is not built.
+     - ``make passive-rail``; listed. In the whole run the rail stays
+       passive at ss_cold.
+   * - V4
+     - Droop after the 2 mA step back up.
+     - major
+     - Not fixed.
+     - Row ``droop``: met at tt, missed at ss_cold (308 mV) and ff_hot,
+       listed.
+   * - V5
+     - CI cost near 245 CPU-minutes on the schematic.
+     - major
+     - As R14.
+     - As R14.
+
 Findings during the first cut
 -----------------------------
 
