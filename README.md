@@ -45,67 +45,85 @@ charge than the load takes.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/bairect.toml` of this tree at the tt, ss_cold and ff_hot
-corners, the same run that `make test` makes. "Worst" is the value farthest
-from the limit over the corners and conditions of the row, and "Where" names
-it. Rows whose bench or part is not built, and rows not met, are listed in
-`signoff/pending` with their reasons. That run took 57 minutes on 8 cores
-(454 CPU-minutes), and the whole of `.ci/run` on a fresh clone took 34
-minutes.
+`signoff run signoff/bairect.toml` of this tree in the work tree at the tt,
+ss_cold and ff_hot corners, the same run that `make test` makes. "Worst" is
+the value farthest from the limit over the corners and conditions of the row,
+and "Where" names it. Rows whose bench or part is not built, and rows not met,
+are listed in `signoff/pending` with their reasons. That run took 53.5
+minutes on 8 cores and 384 CPU-minutes, against a budget of 200 for the whole
+of `.ci/run` (see the simulation-time note).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `function_tt` | at least -40, at most 40 mV | 15.627 mV | tt | met |
-| `function` | at least -40, at most 40 mV | 16.888 mV | ff_hot | met |
-| `rail` | at least -40, at most 40 mV | 60.19 mV | ss_cold load_current=0.0001 tank_peak=4.5 | missed |
-| `rail_sigma` | at most 12 mV | 352.31 mV | tt, sigma of 20 samples | missed |
-| `headroom` | at least -40, at most 40 mV | -30.251 mV | ss_cold load_current=0.002 tank_peak=2.4 | met |
-| `efficiency` | at least 65 % | 11.024 % | ff_hot load_current=0.002 tank_peak=2.6 | missed |
-| `efficiency_typical` | at least 78 % | 78.866 % | tt load_current=0.002 tank_peak=2.6 | met (stretch) |
-| `reverse` | at most 3 % | 0.21963 % | ff_hot load_current=0.0001 tank_peak=4.5 | met |
-| `quiescent` | at most 110 uA | 131.35 uA | tt load_current=0.002 tank_peak=4.5 | missed |
-| `startup` | at most 20 us | 7.3162 us | ss_cold | met |
-| `stability` | at most 25 % | 56.689 % | ff_hot load_current=0.001 | missed |
-| `line` | at least -3, at most 3 mV/V | 7.4925 mV/V | ss_cold | missed (stretch) |
-| `model_agreement` | at least -3, at most 3 points | no model yet |  | not measured |
-| `well_margin` | at least -300 mV | -720.54 mV | ss_cold load_current=0.002 tank_peak=4.5 | missed |
-| `well_margin_efficiency` | at least -300 mV | -854.8 mV | ff_hot load_current=0.002 tank_peak=2.6 | missed |
-| `rail_max` | at most 1.95 V | 1.9484 V | tt load_current=0.002 tank_peak=4.5 | met |
-| `settled` | at most 0.5 % | 6.1417 % | tt load_current=0.002 tank_peak=4.5 | missed |
-| `startup_rail_max` | at most 1.95 V | 1.842 V | tt | met |
-| `startup_onset_peak` | at most 4.5 V | 3.2366 V | ff_hot | met |
-| `startup_strong_rail_max` | at most 1.95 V | 1.9195 V | ss_cold load_current=0.0001 tank_peak=4.5 | met |
-| `startup_ready_load` | at least -40, at most 40 mV | no value at ss_cold (the rail stops at 1.38 V); -268 mV at tt | ss_cold | missed |
-| `rail_sigma_skip` | at most 12 mV | 248.49 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | missed |
-| `startup_rising` | at least 0.01 V/us | 0.23105 V/us | tt | met |
-| `amp_gain` | at least 60 dB | 78.353 dB | ff_hot | met |
-| `amp_offset` | at least -3, at most 3 mV | -0.4813 mV | ff_hot | met |
-| `amp_offset_sigma` | at most 3 mV | 2.0262 mV | tt, sigma of 20 samples | met |
-| `skip_threshold` | at least 5, at most 10 mV | 9.0706 mV | ff_hot | met |
-| `skip_offset_sigma` | at most 3 mV | 2.9035 mV | tt, sigma of 20 samples | met |
+| `function_tt` | at least -40, at most 40 mV | -61.013 mV | tt | missed, listed |
+| `function` | at least -40, at most 40 mV | -659.03 mV | ss_cold | missed, listed |
+| `rail` | at least -40, at most 40 mV | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
+| `rail_sigma` | at most 12 mV | 10.771 mV | tt, sigma of 20 samples | met |
+| `headroom` | at least -40, at most 40 mV | -808.78 mV | ss_cold load_current=0.002 tank_peak=2.4 | missed, listed |
+| `efficiency` | at least 65 % | 41.436 % | ss_cold load_current=0.002 tank_peak=2.6 | missed, listed |
+| `efficiency_typical` | at least 78 % | 78.171 % | tt load_current=0.002 tank_peak=2.6 | met (stretch) |
+| `reverse` | at most 3 % | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
+| `quiescent` | at most 110 uA | no value in 2 of 4 runs | tt at 4.5 V | not measured, listed |
+| `startup` | at most 20 us | 4.4783 us | ss_cold | met |
+| `stability` | at most 25 % | 70.385 % | tt load_current=0.002 | missed, listed |
+| `line` | at least -3, at most 3 mV/V | 94.912 mV/V | ss_cold | missed (stretch) |
+| `model_agreement` | at least -3, at most 3 points | no model yet |  | not measured, listed |
+| `well_margin` | at least -300 mV | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
+| `well_margin_efficiency` | at least -300 mV | -601.12 mV | ff_hot load_current=0.002 tank_peak=2.6 | missed, listed |
+| `rail_max` | at most 1.95 V | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
+| `settled` | at most 0.5 % | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
+| `startup_rail_max` | at most 1.95 V | 1.8634 V | ff_hot | met |
+| `startup_onset_peak` | at most 4.5 V | 3.6605 V | ff_hot | met |
+| `startup_strong_rail_max` | at most 1.95 V | 2.2364 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
+| `startup_grid` | at least -40, at most 40 mV | -436.63 mV | ss_cold load_current=0.0003 tank_peak=4.0 | missed, listed |
+| `startup_ready_load` | at least -40, at most 40 mV | -44.683 mV | ff_hot ready_load=0.002 tank_peak=2.6 | missed, listed |
+| `droop` | at most 40 mV | 307.84 mV | ss_cold load_current=0.002 | missed, listed |
+| `vdda_current` | at most 200 uA | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
+| `rail_sigma_skip` | at most 12 mV | 148.35 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | missed, listed |
+| `startup_rising` | at least 0.01 V/us | 0.25034 V/us | tt | met |
+| `amp_gain` | at least 60 dB | 80.785 dB | ff_hot | met |
+| `amp_offset` | at least -3, at most 3 mV | -0.9171 mV | ff_hot | met |
+| `amp_offset_sigma` | at most 3 mV | 1.5316 mV | tt, sigma of 20 samples | met |
+| `skip_threshold` | at least 0, at most 2.5 mV | 4.5773 mV | ss_cold | missed, listed |
+| `skip_offset_sigma` | at most 3 mV | 3.6442 mV | tt, sigma of 20 samples | missed, listed |
 | `divider_tap` | at least 0.85, at most 0.95 V | 0.90021 V | tt | met |
 | `divider_ratio_sigma` | at most 0.0025  | 0.0015772 | tt, sigma/mean of 20 samples | met |
-| `handover_level` | at least 1.2, at most 1.4 V | 1.2541 V | ff_hot | met |
-| `handover_hysteresis` | at least 100 mV | 118.64 mV | ff_hot | met |
-| `handover_delay` | at most 0.2 us | 0.0188 us | ff_hot | met |
-| `ready_level` | at least 1.71, at most 1.76 V | 1.736 V | ff_hot | met |
-| `ron_path` | at most 15 ohm | 12.555 ohm | ff_hot | met |
-| `ron_path_tt` | at most 13 ohm | 12.077 ohm | tt | met |
-| `turnoff_delay` | at most 1.5 ns | 4.7182 ns | tt | missed |
-| `turnon_overshoot` | at most 0.2 V | 0.86137 V | ss_cold | missed |
-| `turnon_early` | at least 0 V | 0.29061 V | ff_hot | met |
-| `shortest_pulse` | at most 60 pC | 189.15 pC | ss_cold | missed |
-| `skip_delay` | at most 30 ns | 23.98 ns | ff_hot | met |
-| `skip_clean` | at least 2, at most 2  | 2 | tt | met |
+| `handover_level` | at least 1.2, at most 1.4 V | 1.2543 V | ff_hot | met |
+| `handover_hysteresis` | at least 100 mV | 118.87 mV | ff_hot | met |
+| `handover_delay` | at most 0.2 us | 0.0154 us | ss_cold | met |
+| `ready_level` | at least 1.71, at most 1.76 V | 1.7361 V | ff_hot | met |
+| `ron_path` | at most 15 ohm | 12.563 ohm | ff_hot | met |
+| `ron_path_tt` | at most 13 ohm | 12.084 ohm | tt | met |
+| `turnoff_delay` | at most 1.5 ns | 5.0144 ns | ss_cold | missed, listed |
+| `turnon_overshoot` | at most 0.2 V | 0.54257 V | ss_cold | missed, listed |
+| `turnon_early` | at least 0 V | 0.17742 V | ss_cold | met |
+| `shortest_pulse` | at most 50 pC | 253.41 pC | ss_cold | missed, listed |
+| `comparator_well_margin` | at least -300 mV | -679.37 mV | ss_cold | missed, listed |
+| `skip_delay` | at most 1.5 ns | 4.688 ns | ss_cold | missed, listed |
+| `skip_passive` | at most 0.1 V | 0.0043962 V | ff_hot | met |
+| `skip_clean` | at least 2, at most 2  | 48 | ff_hot | missed, listed |
+| `overdrive_trip` | at least 50, at most 250 mV | 260.3 mV | ss_cold | missed, listed |
+| `overdrive_clear` | at most 0.2 V | 8.2185e-05 V | ff_hot | met |
+| `overdrive_hold` | at most 0.45 V | 0.36753 V | ff_hot | met |
 
-The rail is regulated from AC at every corner (`function`). At 2 mA the
-amplifier's conduction-time control carries most of the regulation, with some
-half cycles still skipped (26 of 108 in the last 4 us of a `rectifier` run at
-tt, 2.6 V and 2 mA). The comparators are still too slow. Their 4 to 5 ns turn-off delay and late turn-on make the shortest pulse
-about three times the 60 pC target, so at light load and high drive the rail
-regulates by skipping, with a limit cycle that sets the rail, mismatch and
-settling misses. The well margin, the quiescent current and the ff_hot
-efficiency point (where the rail collapses) are open as well.
+This circuit is a step back from the first one on the main rows, and the
+table should be read that way. The latched collapse of the first circuit came
+from a false state of the kit's res_xhigh_po model in the comparator's
+anticipation tap, not from the wells, and is gone: the 2.6 V, 2 mA point
+regulated at every corner with the new comparator and the first circuit's
+control blocks (rectifier bench, `signoff sim`). With the strobed skip latch
+and the new amplifier in place, the rail limit-cycles 110 to 210 mV low
+at 2 mA at tt and ff_hot. At ss_cold the rail sits near 1.0 V with only 3 to
+11 uA of VDDA current, so the circuit has fallen back to passive mode, which
+sets the ss_cold misses of `function`, `headroom` and `efficiency` (in a
+`signoff sim` run at tt the preset rail dipped to 0.89 V within the first
+microsecond, below the handover level). At a
+4.5 V peak some VDDA current flows out of the IP (0.1 to 1 mA), which the
+measurement refuses, so those runs give no value. The comparators are still
+about five times too slow (shortest pulse 243 to 253 pC against 50), the
+skip latch's current copies lag FB by 130 to 190 ns, and the pin-side well tie
+still releases late. The rail sigma at 2.6 V and 1 mA is met (10.8 mV over 20
+samples).
 
 The rectifiers that this IP replaces, diode-connected MOS rectifiers and charge
 pumps, converted 9 to 52 percent of their input power in simulation
