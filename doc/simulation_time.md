@@ -9,6 +9,33 @@ is device evaluation at about four Newton iterations a time point. The
 testbenches use a 2 ns maximum step and the default solver (KLU and Gear
 integration were both slower).
 
+## Whole run of this circuit
+
+One `signoff run signoff/bairect.toml -j 8` of the integrated circuit (the
+tree whose figures the README reports), under `/usr/bin/time` in the work
+tree, took 22,967 s of user and 74 s of system time, that is 384 CPU-minutes,
+and 53.5 minutes of wall time on 8 cores. The budget of 200 CPU-minutes for
+the whole of `.ci/run` is therefore missed by almost a factor of two, and on
+a 2-core machine the run would pass CI's 120-minute limit. The split by
+testbench was not measured in that run (signoff does not report it, and the
+decks print no CPU time), so the table below is still the count made on the
+first circuit.
+
+Against the projection of 214 CPU-minutes below, the extra cost comes from
+three places:
+
+- The strobed skip latch decides every half cycle, and its bench samples
+  (`skip_offset_sigma`, 20 samples) run a few minutes each.
+- The integrated circuit limit-cycles at 2 mA and stays passive at ss_cold,
+  so the rectifier and start-up runs reach their settled stop late or run to
+  their longest length.
+- The core has 194 devices against 226 before, but the comparators grew from
+  77 to 86 devices a side, and the new skip latch and amplifier add more.
+
+A `.ci/run` on a fresh clone of the same tree was started afterwards, with an
+empty HOME, and its result is recorded in the closing note of this work, not
+here, because it had not finished when this note was written.
+
 ## What sets a run's length
 
 Every whole-circuit testbench starts from a drive typed for its corner and
