@@ -26,15 +26,16 @@ three places:
 
 - The strobed skip latch decides every half cycle, and its bench samples
   (`skip_offset_sigma`, 20 samples) run a few minutes each.
-- The integrated circuit limit-cycles at 2 mA and stays passive at ss_cold,
-  so the rectifier and start-up runs reach their settled stop late or run to
-  their longest length.
+- The simulated lengths are close to the count: the rectifier runs of that
+  run add up to 209 us (203 projected) and the start-up runs to 265 us (225
+  projected), since two ss_cold start-ups ran to their 40 us limit and four
+  rectifier runs to 20 us. The per-microsecond cost was not measured in that
+  run.
 - The core has 194 devices against 226 before, but the comparators grew from
   77 to 86 devices a side, and the new skip latch and amplifier add more.
 
-A `.ci/run` on a fresh clone of the same tree was started afterwards, with an
-empty HOME, and its result is recorded in the closing note of this work, not
-here, because it had not finished when this note was written.
+A `.ci/run` on a fresh clone of the same tree, with an empty HOME, was
+started after that run. It had not finished when this note was written.
 
 ## What sets a run's length
 
