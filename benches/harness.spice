@@ -70,8 +70,10 @@ Crail rail 0 2n ic={rail_start}
 .ic v(xdut.xcore.gatep)={rail_start} v(xdut.xcore.gaten)={rail_start}
 .ic v(xdut.xcore.wellp)={rail_start} v(xdut.xcore.welln)={rail_start}
 
-* The divider's speed-up capacitors would take about 1 us to bring FB up.
-.ic v(xdut.fb)={rail_start/2}
+* The rail node carries its preset through Crail, but VDDA and VOUT would
+* start at 0 V in every capacitor's initial charge, and the divider's
+* speed-up capacitors then put FB at 1.8 V for over a microsecond.
+.ic v(xdut.fb)={rail_start/2} v(VDDA)={rail_start} v(VOUT)={rail_start} v(rail)={rail_start}
 
 * reference and bias with their source impedances
 Vrefsource refsource 0 0.9
