@@ -161,8 +161,10 @@ Xliftbp LIFTB LIFT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58
 * supply from VDDA.
 * weak, loses to the NMOS
 Xpassivep PASSIVE ACTIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* overrides the weak PMOS
-Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PASSIVE must hold near 0 V against the kick from the well and the gate tie at
+* any VDDA that still reads as active. At 1 um it rose to 1.6 V with the well at
+* 4.4 V and VDDA at 1.42 V, and the gate tie then fed the well into VDDA.
+Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum 5 V
 Xpassivebp PASSIVEB PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum 5 V

@@ -5,10 +5,11 @@ xswitchn ACN VOUT GATEN WELLN bairect_pswitch
 xclamp ACP ACN GND bairect_nswitch
 
 * WELLS
-* The selectors and the comparators sense the rail on VDDA, so that only the
-* switch drains carry current into VOUT.
-xbulkp ACP VDDA WELLP TIEP RAILTIEP bairect_bulk
-xbulkn ACN VDDA WELLN TIEN RAILTIEN bairect_bulk
+* The selectors and the rail-side ties return each well's charge to VOUT, not
+* VDDA. The well follows its pin up to the tank peak on every cycle, and that
+* charge would otherwise run into VDDA and mask the quiescent current.
+xbulkp ACP VOUT WELLP TIEP RAILTIEP bairect_bulk
+xbulkn ACN VOUT WELLN TIEN RAILTIEN bairect_bulk
 
 * COMPARATORS
 xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP RAILTIEP VCTL SKIP ACTIVE ICP STROBEP bairect_comparator
