@@ -23,7 +23,7 @@ Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_high_po_0p35 L=50.7
 * 130 fF against pin coupling
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * matched unit
-Xref GATEBIAS GATEBIAS VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref GATEBIAS GATEBIAS VDDA WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * four units at 10 uA
 Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units for gm at 20 uA

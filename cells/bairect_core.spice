@@ -12,8 +12,10 @@ xbulkp ACP VOUT WELLP TIEP RAILTIEP bairect_bulk
 xbulkn ACN VOUT WELLN TIEN RAILTIEN bairect_bulk
 
 * COMPARATORS
-xcomparatorp ACP ACN VDDA VDDA GND GATEP WELLP TIEP RAILTIEP VCTL SKIP ACTIVE ICP STROBEP bairect_comparator
-xcomparatorn ACN ACP VDDA VDDA GND GATEN WELLN TIEN RAILTIEN VCTL SKIP ACTIVE ICN STROBEN bairect_comparator
+* Only the passive gate tie sits on VOUT, so that the switch gate's charge goes
+* to the rail. The comparator's own bias stays on VDDA.
+xcomparatorp ACP ACN VOUT VDDA GND GATEP WELLP TIEP RAILTIEP VCTL SKIP ACTIVE ICP STROBEP bairect_comparator
+xcomparatorn ACN ACP VOUT VDDA GND GATEN WELLN TIEN RAILTIEN VCTL SKIP ACTIVE ICN STROBEN bairect_comparator
 
 * AMPLIFIER INPUT PAIR
 xpair PD1 PD2 FB VREF PTAIL GND bairect_pair
