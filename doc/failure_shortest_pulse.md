@@ -4,7 +4,7 @@ At the top of the VCTL range the turn-off threshold should sit above the switch'
 
 ## Where the time goes
 
-In the comparator bench's high-drive run at tt (VCTL = 1.45 V, schematic) the first circuit ended each pulse only when the drop fell to about 0.18 V, some 8 ns after the close. With the VCTL sink raised to 8 um the threshold is above the drop at the close, and the pulse is then set by the loop itself:
+In a scratch copy of the comparator bench's high-drive run at tt (drive 3.6 V, VCTL = 1.45 V, schematic) the first circuit ended each pulse only when the drop fell to about 0.18 V, some 8 ns after the close. With the VCTL sink raised (32 um in this run) the threshold is above the drop at the close, and the pulse is then set by the loop itself:
 
 | Step, from the pin crossing the rail | Time (ns) |
 |---|---|
@@ -51,9 +51,23 @@ Comparator bench, schematic. The first column is the bench at tt before this cha
 | turn-off delay (ns) | 4.76 | 4.45 | 4.94 | 4.21 |
 | close drop at the low peak (V) | 0.200 | 0.211 | 0.243 | 0.157 |
 | well margin (mV) | -622 | -699 | -683 | -726 |
-| tank peak of the high-drive run (V) | 3.6 | 5.68 | 5.49 | 5.81 |
+| tank peak of the high-drive run (V) | 3.59 (scratch copy) | 5.68 | 5.49 | 5.81 |
 
 Note that the high-drive run uses a fixed 3.6 V drive. With the long pulses of the first circuit the tank peaked at 3.6 V there, and with the shorter pulses it peaks at 5.5 to 5.8 V, at or above the 5.5 V gate rating and well past the 4.5 V of the row. The faster pin edge is why the overshoot and the well margin read worse than before. The run should hold a 4.5 V peak, by a typed drive per corner or by the leveler of the rectifier harness.
+
+## Rectifier bench with the 8 um sink
+
+Rectifier bench at tt, schematic, with the well and gate-tie changes of the note on the VDDA feed in both columns:
+
+| Condition, figure | 2 um sink | 8 um sink |
+|---|---|---|
+| 4.5 V, 0.1 mA, rail (mV) | +127.7 | +111.5 |
+| 4.5 V, 0.1 mA, reverse (%) | 0.96 | 1.60 |
+| 4.5 V, 0.1 mA, quiescent (uA) | 105.7 | 100.5 |
+| 2.6 V, 2 mA, efficiency (%) | 81.7 | 78.3 |
+| 2.6 V, 2 mA, well margin (mV) | -566 | -542 |
+
+The 4.5 V, 0.1 mA run with the 2 um sink predates the gate tie's move to VOUT. Neither 2.6 V run settled (1.27 and 1.40% against the 0.5% row, rail -124 and -126 mV), so the efficiency difference is partly the state of the leveler. The tree before any of these changes read 78.2% there.
 
 ## Next steps
 

@@ -18,22 +18,24 @@ A scratch copy of the run with a 0 V source in each block's VDDA branch put the 
 
 ## Fix
 
-- Xpassiven is now 8 um. With ACTIVE at 1.42 V PASSIVE stays below 0.85 V even with the well at 6.4 V (0.29 V at 16 um), and the mean VDDA current of that bench turned positive.
+- Xpassiven is now 8 um. In the same bench, with ACTIVE at 1.42 V and the well swinging to 6.4 V, PASSIVE stayed below 0.85 V at 4 um and below 0.29 V at 16 um, and the mean VDDA current turned positive (+60 uA) at both widths.
 - The selector's rail-side device (Xfromrail) and the rail-side tie (Xrailtie) now sit on VOUT, and Xfrompin's gate reads VOUT. The well charge is then delivered to the rail, which the measurement definitions count as a switching loss in efficiency only. The wells still never fall below the rail on that account, since VOUT and VDDA are one net above the IP.
 - The passive gate tie (Xtien, Xtiep) now returns to VOUT for the same reason. At 2 mA the 4.5 V runs still fall back to passive mode now and then (see the open point), and in passive mode the tie carried the switch gate's pin-coupled charge into VDDA. The comparator's reference device (Xref) moved to VDDA, so its bias still counts as quiescent current.
 
 ## Results
 
-Rectifier bench, schematic. The 0.1 mA rows were run before the gate tie moved to VOUT, the 2 mA rows after it.
+Rectifier bench, schematic, with the cells of this change and the 8 um VCTL sink of the note on the shortest pulse. The "before" column is the tree before these changes.
 
 | Corner, condition | Mean VDDA current before (uA) | After (uA) | Rail after (mV) | Well margin after (mV) | Reverse after (%) |
 |---|---|---|---|---|---|
-| tt, 4.5 V, 0.1 mA | -99.6, rail at 1.42 V | 105.7 | +127.7 | -662 | 0.96 |
-| ss_cold, 4.5 V, 0.1 mA | negative, refused | 96.5 | +122.2 | -655 | 0.68 |
-| tt, 4.5 V, 2 mA | negative, refused | 92.6 | -674.5 | -729 | 0.54 |
-| ss_cold, 4.5 V, 2 mA | -33.5 with the first two changes | 76.9 | -637.5 | -982 | 0.12 |
+| tt, 4.5 V, 0.1 mA | -99.6, rail at 1.42 V | 100.5 | +111.5 | -677 | 1.60 |
+| ss_cold, 4.5 V, 0.1 mA | negative, refused | 95.9 | +118.6 | -606 | 0.31 |
+| tt, 4.5 V, 2 mA | negative, refused | 94.2 | -667.4 | -711 | 0.69 |
+| ss_cold, 4.5 V, 2 mA | negative, refused | 78.5 | -623.3 | -904 | 0.64 |
+| tt, 2.6 V, 2 mA | 139.9 | 105.3 | -126.0 | -542 | 0.002 |
+| tt, 2.4 V, 2 mA | | 105.6 | -77.2 | -564 | 0.002 |
 
-At tt, 2.6 V and 2 mA the quiescent figure fell from 139.9 to 105.5 uA with both changes, and the efficiency went from 78.2 to 81.7%. The rail row still misses at 4.5 V, at 0.1 mA because every skip-mode pulse carries the shortest pulse (see the note on the shortest pulse), and at 2 mA because of the open point below.
+With Xpassiven at 8 um and the wells on VOUT, but the gate tie still on VDDA, ss_cold at 4.5 V and 2 mA still read -33.5 uA and was refused. The rail row still misses at 4.5 V, at 0.1 mA because every skip-mode pulse carries the shortest pulse (see the note on the shortest pulse), and at 2 mA because of the open point below.
 
 ## Open point
 
