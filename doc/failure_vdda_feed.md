@@ -34,6 +34,7 @@ Rectifier bench, schematic, with the cells of this change and the 8 um VCTL sink
 | ss_cold, 4.5 V, 2 mA | negative, refused | 78.5 | -623.3 | -904 | 0.64 |
 | tt, 2.6 V, 2 mA | 139.9 | 105.3 | -126.0 | -542 | 0.002 |
 | tt, 2.4 V, 2 mA | | 105.6 | -77.2 | -564 | 0.002 |
+| tt, 2.4 V, 0.1 mA | | 99.9 | +37.1 | -401 | 0 |
 
 With Xpassiven at 8 um and the wells on VOUT, but the gate tie still on VDDA, ss_cold at 4.5 V and 2 mA still read -33.5 uA and was refused. The rail row still misses at 4.5 V, at 0.1 mA because every skip-mode pulse carries the shortest pulse (see the note on the shortest pulse), and at 2 mA because of the open point below.
 
