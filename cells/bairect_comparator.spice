@@ -8,8 +8,9 @@ Xrefsink ONBIAS IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=
 Xonsink SENSEON IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 17.5 uA, sets the minimum threshold
 Xoffsink SENSEOFF IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* VCTL range up to about 270 mV
-Xctlsink SENSEOFF VCTL SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Near the top of VCTL the threshold must exceed the drop at the start of
+* conduction, so that a pulse there ends once the switch has closed.
+Xctlsink SENSEOFF VCTL SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * switch only
 Xoffenable SINKOFF ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -23,7 +24,7 @@ Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_high_po_0p35 L=50.7
 * 130 fF against pin coupling
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * matched unit
-Xref GATEBIAS GATEBIAS VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref GATEBIAS GATEBIAS VDDA WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * four units at 10 uA
 Xsenseon SENSEON ONBIAS AC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units for gm at 20 uA
@@ -161,8 +162,10 @@ Xliftbp LIFTB LIFT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58
 * supply from VDDA.
 * weak, loses to the NMOS
 Xpassivep PASSIVE ACTIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* overrides the weak PMOS
-Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PASSIVE must hold near 0 V against the kick from the well and the gate tie at
+* any VDDA that still reads as active. At 1 um it rose to 1.6 V with the well at
+* 4.4 V and VDDA at 1.42 V, and the gate tie then fed the well into VDDA.
+Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum 5 V
 Xpassivebp PASSIVEB PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum 5 V
