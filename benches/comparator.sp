@@ -139,8 +139,22 @@ echo "strobe_lead_low_ns = $&strobe_lead_low"
 * SHORTEST PULSE AND TURN-OFF DELAY
 * High drive with VCTL at 1.45 V, the lowest upper clamp of the amplifier.
 * The overshoot is the largest drop while the P gate is below 1 V.
+* The drive is scaled twice from trial runs so that the tank peaks at
+* 4.5 V, since the peak for a given drive moves with the pulse charge.
 alter @Vctl[pwl] = [ 0 1.45 10u 1.45 ]
-alter Vamp dc = $&peak_drive_value
+set trial_drive = $&peak_drive_value
+alter Vamp dc = $trial_drive
+tran 0.2n 0.6u 0 0.8n uic
+meas tran pk_trial1 max v(ACP) from=0.45u to=0.6u
+let drive_scaled1 = $trial_drive * 4.5 / pk_trial1
+set trial_drive = $&drive_scaled1
+alter Vamp dc = $trial_drive
+tran 0.2n 0.6u 0 0.8n uic
+meas tran pk_trial2 max v(ACP) from=0.45u to=0.6u
+let drive_scaled2 = $trial_drive * 4.5 / pk_trial2
+set trial_drive = $&drive_scaled2
+alter Vamp dc = $trial_drive
+echo "peak_drive_v = $trial_drive"
 tran 0.2n 0.6u 0 0.8n uic
 let drop = v(ACP) - v(VOUT)
 let onp = (1 - v(xcore.GATEP) + abs(1 - v(xcore.GATEP))) / (2 * abs(1 - v(xcore.GATEP)) + 1e-9)
