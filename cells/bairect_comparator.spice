@@ -82,6 +82,10 @@ Xloadenable LOADSRC ONSENSEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 a
 Xsetstop DONEB STOP SETMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * overrides the keeper
 Xsetonsense SETMID ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A switch still on once its pin has fallen below the turn-on level is
+* turned off here, since the turn-off detector needs pin current to trip.
+Xsetbelow DONEB BELOW BELOWMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsetbelowon BELOWMID ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum logic
 Xsetskip DONEB SKIP SKIPMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum logic
