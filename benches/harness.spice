@@ -75,6 +75,12 @@ Crail rail 0 2n ic={rail_start}
 * speed-up capacitors then put FB at 1.8 V for over a microsecond.
 .ic v(xdut.fb)={rail_start/2} v(VDDA)={rail_start} v(VOUT)={rail_start} v(rail)={rail_start}
 
+* The bias line takes about 0.6 us to charge from 0 V, and meanwhile the
+* handover detector's output sink wins over its starved tail and drops ACTIVE
+* for about 0.15 us. A preset run starts it near its level instead.
+.param nb_start={rail_start > 0 ? 0.65 : 0}
+.ic v(xdut.nb)={nb_start}
+
 * reference and bias with their source impedances
 Vrefsource refsource 0 0.9
 Rref refsource VREF 10k
