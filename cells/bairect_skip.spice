@@ -30,8 +30,8 @@ Xcrossb senseb sensea GND GND sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd
 * at 27 MHz.
 Xinvertpp strobepb STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinvertpn strobepb STROBEP GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xslowpp slowpb STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, sets the pulse width
-Xslowpn slowpb STROBEP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xslowpp slowpb STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast recovery between strobes
+Xslowpn slowpb STROBEP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, sets the pulse width
 Xslowpcap slowpb GND sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 25 fF
 Xdelaypp strobepdelay slowpb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdelaypn strobepdelay slowpb GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -42,7 +42,7 @@ Xevalpd evalp strobepdelay GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 
 Xinvertnp strobenb STROBEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinvertnn strobenb STROBEN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xslownp slownb STROBEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xslownp slownb STROBEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xslownn slownb STROBEN GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xslowncap slownb GND sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 Xdelaynp strobendelay slownb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
