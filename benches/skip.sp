@@ -23,6 +23,13 @@ Xdivider rail FB 0 bairect_divider
 Vactive activesource 0 pwl(0 {vdd} 1 {vdd})
 Ractive activesource ACTIVE 1k
 
+* SKIP RANGE
+* The latch is judged with VCTL in its skip range, so the range input comes
+* from the bench. The amplifier's own range output only sees a load.
+Vrange rangesource 0 pwl(0 {vdd} 1 {vdd})
+Rrange rangesource SKIPRANGE 1k
+Camprange amprange 0 20f
+
 * STROBES
 * One per half cycle of the tank through the comparator's output impedance.
 * Each falls as the other rises, the worst case the comparators allow. The
@@ -41,8 +48,8 @@ Cstroben STROBEN 0 40f
 
 * LATCH UNDER TEST, WITH THE AMPLIFIER AND ITS PAIR
 Xpair PD1 PD2 FB VREF PTAIL 0 bairect_pair
-Xamp VDDA 0 PD1 PD2 PTAIL VCTL SKIP ACTIVE NB 0 VREF bairect_amp
-Xskip skipsupply 0 PD1 PD2 STROBEP STROBEN SKIP ACTIVE bairect_skip
+Xamp VDDA 0 PD1 PD2 PTAIL VCTL SKIP ACTIVE NB 0 VREF amprange bairect_amp
+Xskip skipsupply 0 PD1 PD2 STROBEP STROBEN SKIP ACTIVE SKIPRANGE bairect_skip
 Cpd1 PD1 0 20f
 Cpd2 PD2 0 20f
 Cvctl VCTL 0 0.2p
@@ -79,7 +86,7 @@ echo "hysteresis_mv = $&hysteresis_mv"
 echo "ramp_edges = $&ramp_edges"
 set half_v = $&half
 
-* STROBE TO SKIP, 5 MV BEYOND THE LEVEL EACH WAY, THEN PASSIVE
+* STROBE TO SKIP, 5 MV BEYOND THE LEVEL EACH WAY, THEN PASSIVE, THEN BELOW THE SKIP RANGE
 * The steps are centred between the rising and falling levels, since a latch
 * that toggles near its level can put the first rising edge a few mV off.
 let centre = (skip_rise + skip_fall) / 2
@@ -87,8 +94,9 @@ let low_rail = (centre - 0.005) / ratio
 let high_rail = (centre + 0.005) / ratio
 alter @Vrail[pwl] = [ 0 0 1u $&low_rail 6.2u $&low_rail 6.201u $&high_rail 8.2u $&high_rail 8.201u $&low_rail 10.2u $&low_rail 10.201u $&high_rail 12u $&high_rail ]
 alter @Venable[pwl] = [ 0 1 5.997u 1 5.998u 0 7.030u 0 7.031u 1 7.989u 1 7.990u 0 9.021u 0 9.022u 1 12u 1 ]
-alter @Vactive[pwl] = [ 0 $&skip_supply 11u $&skip_supply 11.001u 0 ]
-tran 0.1n 12u 0 0.5n
+alter @Vactive[pwl] = [ 0 $&skip_supply 11u $&skip_supply 11.001u 0 12u 0 12.001u $&skip_supply ]
+alter @Vrange[pwl] = [ 0 $&skip_supply 12u $&skip_supply 12.001u 0 ]
+tran 0.1n 13u 0 0.5n
 meas tran skip_on_p when v(STROBEP)=$half_v rise=1 from=7.02u
 meas tran skip_on_n when v(STROBEN)=$half_v rise=1 from=7.02u
 meas tran skip_on when v(SKIP)=$half_v rise=1 from=7.02u
@@ -96,6 +104,7 @@ meas tran skip_off_p when v(STROBEP)=$half_v rise=1 from=9.01u
 meas tran skip_off_n when v(STROBEN)=$half_v rise=1 from=9.01u
 meas tran skip_off when v(SKIP)=$half_v fall=1 from=9.01u
 meas tran skip_passive max v(SKIP) from=11.1u to=12u
+meas tran skip_blocked max v(SKIP) from=12.1u to=13u
 meas tran skip_current avg i(Vskip) from=4.5u to=5.9u
 meas tran skip_current_high avg i(Vskip) from=10.3u to=10.95u
 let strobe_on = (skip_on_p lt skip_on_n) * skip_on_p + (skip_on_p ge skip_on_n) * skip_on_n
@@ -104,12 +113,14 @@ let delay_rise_ns = (skip_on - strobe_on) * 1e9
 let delay_fall_ns = (skip_off - strobe_off) * 1e9
 let delay_ns = (delay_rise_ns gt delay_fall_ns) * delay_rise_ns + (delay_rise_ns le delay_fall_ns) * delay_fall_ns
 let passive_skip_v = skip_passive
+let blocked_skip_v = skip_blocked
 let iq_ua = skip_current * 1e6
 let iq_skipping_ua = skip_current_high * 1e6
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_ns = $&delay_ns"
 echo "passive_skip_v = $&passive_skip_v"
+echo "blocked_skip_v = $&blocked_skip_v"
 echo "iq_ua = $&iq_ua"
 echo "iq_skipping_ua = $&iq_skipping_ua"
 .endc

@@ -1,4 +1,4 @@
-.subckt bairect_amp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF
+.subckt bairect_amp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE
 
 * FIRST STAGE: TAIL AND DIODE LOADS
 * The pair idles at 1 uA and both drains are PMOS diodes, so the skip latch
@@ -59,8 +59,11 @@ Xsink VCTL NB GND GND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=3.48 as=3.48 pd=2
 * MILLER NETWORK
 * The resistor sets the proportional gain and puts the zero near 33 kHz. It is
 * res_high_po because a short res_xhigh_po body can jump to a false model state.
-Xzero stage1 miller GND sky130_fd_pr__res_high_po w=0.35 l=240.4 ; 240 kohm
-Xmiller miller VCTL sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF
+* A volt of VCTL moves the delivered current by only about 0.8 mA at 2.4 V
+* and 2 mA, so the proportional gain is about 4 and the integrator five
+* times faster than the first circuit's 240 kohm and 20 pF.
+Xzero stage1 miller GND sky130_fd_pr__res_high_po w=0.35 l=1205 ; 1.2 Mohm
+Xmiller miller VCTL sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF
 
 * VCTL CLAMPS
 * Each clamp feeds the first-stage output rather than VCTL, so the Miller
@@ -97,23 +100,51 @@ Xholdlow holdlow PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1
 Xholdhigh VCTL ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SKIP HOLD
-* While skipping, 2 uA is drawn from the Miller node, which walks VCTL up at
-* about 0.1 V/us until the upper clamp holds it. On stage1 the same pull would
-* first kick VCTL by 0.5 V through the zero resistor at every skip.
+* While skipping, 1.5 uA is drawn from the Miller node, which walks VCTL up
+* until the upper clamp holds it. On stage1 the same pull would first kick
+* VCTL through the zero resistor at every skip. The hold exceeds the soft
+* start push, so a light load that skips most half cycles keeps VCTL in its
+* skip range through soft start.
 Xskipswitch miller SKIP skiptail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xskipsink skiptail NB GND GND sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
+Xskipsink skiptail NB GND GND sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA
 * A hold step reaches VCTL at once through the Miller capacitor, before the
 * second stage reacts. This capacitor keeps that edge to about 20 mV.
 Xsteady VCTL GND sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 
 * SOFT START
-* While SOFT is high about 4 uA is pushed into the Miller capacitor, which
+* While SOFT is high about 0.8 uA is pushed into the Miller capacitor, which
 * walks VCTL down from the upper clamp at about 0.2 V/us. It enters below
 * the zero resistor, because on stage1 it would first drop VCTL by 0.7 V. The
-* push must stay below the sink, or VCTL rises with the Miller node.
+* push must stay below the sink, or VCTL rises with the Miller node. It
+* pauses while SKIP is high. Otherwise soft start ended with VCTL at the
+* lower clamp whenever the skip latch had held the rail meanwhile, and the
+* rail rose by about 100 mV at 2 mA before VCTL reached its working point.
 Xsoftsink softtail NB GND GND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA
-Xsoftswitch softbias SOFT softtail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsoftswitch softbias SOFT softpause GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsoftpause softpause skipb softtail GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xskipinvertp skipb SKIP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xskipinvertn skipb SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xsoftoff softbias SOFT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsoftdiode softbias softbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsoftout miller softbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2x, 4 uA
+Xsoftout miller softbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.4x, 0.8 uA
+
+* SKIP RANGE
+* SKIPRANGE is high while VCTL is within about 0.1 V of the upper clamp, or
+* while SOFT is high, and the skip latch acts only then. The upper clamp is
+* set by the driver's gate drop and an NMOS threshold, so the sense repeats
+* both: a PMOS diode one drop below VDDA, and an NMOS from VCTL onto it.
+Xrangediode rangeref rangeref VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrangesink rangeref NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; quarter unit, 0.25 uA
+Xrangeload rangesense rangeref VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrangesense rangesense VCTL rangeref GND sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide, trips 0.1 V below the clamp
+* rangesense falls only to rangeref, so the next PMOS mirrors the diode
+* once it is there, against a smaller sink.
+Xrangedetect rangeout rangesense VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1.7 times the diode
+Xrangeoutsink rangeout NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eighth unit
+Xrangenorpa rangemid rangeout VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, the input moves slowly
+Xrangenorpb rangeb SOFT rangemid VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangenorna rangeb rangeout GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangenornb rangeb SOFT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangeoutp SKIPRANGE rangeb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangeoutn SKIPRANGE rangeb GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

@@ -1,4 +1,4 @@
-.subckt bairect_skip VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE
+.subckt bairect_skip VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE SKIPRANGE
 
 * DRAIN CURRENT COPIES
 * Full-size copies of the amplifier's diode loads, so the skip level and the
@@ -95,18 +95,24 @@ Xresetb decideb reset GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 Xresetlifta lifta reset GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xresetliftb liftb reset GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* OUTPUT, HELD UNTIL THE NEXT STROBE, LOW WHILE PASSIVE
+* OUTPUT, HELD UNTIL THE NEXT STROBE
 * decideb high means skip. Each decision node drives SKIP through one stage
 * each way, and a weak keeper holds SKIP while both are low during reset.
 * The gate loads on decidea and decideb are equal, so they add no offset.
-Xpassivep PASSIVE ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* SKIP is held low while passive and while VCTL is below its skip range.
+* There the loop regulates by conduction time, and the latch, which sees
+* the rail 130 to 190 ns late, removed three to five pulses at a time. The
+* tank then rang up, the next pulses overshot, and the rail limit-cycled.
+Xblockpa BLOCKED ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xblockpb BLOCKED SKIPRANGE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xblockna BLOCKED ACTIVE blockmid GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xblocknb blockmid SKIPRANGE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsetp setb decideb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xsetn setb decideb GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xpullup outmid setb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives both comparators and the amplifier
-Xpullupenable SKIP PASSIVE outmid VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpullupenable SKIP BLOCKED outmid VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpulldown SKIP decidea GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpulldownpassive SKIP PASSIVE GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpulldownblocked SKIP BLOCKED GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkeepsensep skipb SKIP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkeepsensen skipb SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xkeepp SKIP skipb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, overridden by the drivers

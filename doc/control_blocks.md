@@ -7,16 +7,16 @@ The control blocks run from VDDA and sit outside the drawn core: the error ampli
 ```
 xbias     IBIAS VDDA GND NB ICP ICN                            bairect_bias
 xdivider  VDDA FB GND                                          bairect_divider
-xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF bairect_amp
-xskip     VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE         bairect_skip
+xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE bairect_amp
+xskip     VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE SKIPRANGE         bairect_skip
 xstartup  VDDA GND ACP ACN VREF ACTIVE READY SOFT NB           bairect_startup
 ```
 
-The skip latch no longer sees FB and VREF. It copies the amplifier pair's drain currents from PD1 and PD2 and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
+The skip latch no longer sees FB and VREF. It copies the amplifier pair's drain currents from PD1 and PD2 and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. SKIPRANGE is a logic level from the amplifier to the skip latch, high while VCTL is near the upper clamp or SOFT is high. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
 
 ## Error amplifier
 
-The amplifier is a two-stage Miller design. The core pair (four 4 um by 2 um units a side, common centroid with two dummies) idles at 1 uA. Both pair drains are PMOS diodes (W 8 um, L 4 um), so the skip latch can copy either drain current, and the first stage is a symmetrical OTA: quarter copies of the two diodes (W 4 um, L 8 um, the same area) meet at the first-stage output `stage1`, the FB side through an NMOS mirror. A wide PMOS drives VCTL against a 6 uA sink. The Miller network is 20 pF in series with 240 kohm. The quarter copies give the same output transconductance as the earlier 0.25 uA pair with a mirror load, so the integrator stays near 30 kHz and the zero near 35 kHz. FB above VREF raises VCTL.
+The amplifier is a two-stage Miller design. The core pair (four 4 um by 2 um units a side, common centroid with two dummies) idles at 1 uA. Both pair drains are PMOS diodes (W 8 um, L 4 um), so the skip latch can copy either drain current, and the first stage is a symmetrical OTA: quarter copies of the two diodes (W 4 um, L 8 um, the same area) meet at the first-stage output `stage1`, the FB side through an NMOS mirror. A wide PMOS drives VCTL against a 6 uA sink. The Miller network is 4 pF in series with 1.2 Mohm, which keeps the zero near 34 kHz and gives a gain of +14.4 dB above it (amp bench, tt). The first circuit's 20 pF and 240 kohm gave -2.9 dB, too little for the 0.2 to 0.8 mA of delivered current that a volt of VCTL moves at 2 mA (see the note on the loop limit cycle). FB above VREF raises VCTL.
 
 Two dummy copies on PD1 stand for the two tail copies on PD2, so both drain nodes have the same pole (about 50 ns). The dummies conduct to ground, because a dummy with its channel inverted carries twice the gate capacitance of a working copy.
 
@@ -37,11 +37,14 @@ The clamps act on `stage1`, not on VCTL, so the Miller loop stays closed while c
 - The upper clamp is a PMOS from VCTL in series with an NMOS diode into `stage1`. Its gate is `clampgate`, one pair threshold below VREF from a follower at the pair's current density, which offsets the PMOS threshold. The diode stops the clamp conducting backwards when `stage1` rises above VCTL.
 - The lower clamp is an NMOS from `stage1` to VCTL with its gate on VREF. It is opened while passive.
 - Both clamp gates take VREF through 200 kohm and 1 pF (`vrefquiet`). With the gates on PTAIL and VREF directly, every skip kick on VCTL reached the pair (see the skip latch toggling note).
-- While SKIP is high, 2 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up towards the upper clamp. A skipped half cycle moves VCTL by one bounded step.
+- While SKIP is high, 1.5 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up towards the upper clamp. A skipped half cycle moves VCTL by one bounded step.
 - While ACTIVE is low, VCTL is tied to VDDA and the Miller node to one NMOS threshold, so the capacitor holds most of the rail at handover.
-- While SOFT is high, 4 uA is pushed into the Miller node (below the zero resistor), which walks VCTL down to the lower clamp.
+- While SOFT is high and SKIP is low, 0.8 uA is pushed into the Miller node (below the zero resistor), which walks VCTL down to the lower clamp. The push pauses while SKIP is high, so a load that the skip latch holds during soft start leaves VCTL near its working point.
+- SKIPRANGE rises when VCTL comes within about 0.13 V of the upper clamp (1.418 V at tt). A PMOS diode one gate drop below VDDA and a wide NMOS from VCTL onto it repeat the drops that set the clamp, so the sense follows it over the corners. SOFT also raises SKIPRANGE.
 
 A hold current step still reaches VCTL through the Miller capacitor before the second stage reacts, so 2 pF of MIM on VCTL keeps that edge to a few tens of mV.
+
+The table below predates the 1.2 Mohm and 4 pF network and the new hold and soft-start currents. At tt the new network gives 93.2 dB of gain, a -0.43 mV offset, clamps at 0.354 and 1.546 V, 20.7 mV of VCTL step for one 38 ns SKIP pulse and 0.36 V/us while SKIP is held high (amp bench, tt).
 
 | Figure (amp bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -69,13 +72,13 @@ The slower VCTL moves at tt and ff_hot (3.4 to 6.1 us for 0.3 V, against 1 to 4 
 
 ## Skip latch
 
-The skip decision is a strobed latch on copies of the amplifier pair's drain currents, so the skip level and the regulation point share the pair's offset. It has no input pair of its own and no hysteresis.
+The skip decision is a strobed latch on copies of the amplifier pair's drain currents, so the skip level and the regulation point share the pair's offset. It has no input pair of its own and no hysteresis. SKIP is held low while SKIPRANGE is low, since the latch sees the rail 130 to 190 ns late and at full load removed three to five pulses at a time.
 
 - Two PMOS copies of the PD1 and PD2 diodes (the diode geometry, 0.5 uA each at idle) feed a preamplifier through cascodes with grounded gates. The PD2 copy is 4% wider, which sets the skip level about 1 mV above the regulation point at FB.
 - The preamplifier loads are NMOS diodes with cross-coupled devices at three quarters of their size, a gain of about four.
 - A PMOS-input latch decides at each rising edge of STROBEP or STROBEN. Each edge makes its own evaluation pulse of a few ns, since the comparators may hand one strobe straight to the other.
 - The latch inputs are held on 100 fF while the latch decides. The sampling switches open with the pulse and close only after the latch has been reset.
-- `decidea` pulls SKIP low and `decideb`, through one inverter, pulls it high. A weak keeper holds SKIP until the next strobe, and SKIP is held low while ACTIVE is low.
+- `decidea` pulls SKIP low and `decideb`, through one inverter, pulls it high. A weak keeper holds SKIP until the next strobe, and SKIP is held low while ACTIVE or SKIPRANGE is low.
 
 | Figure (skip bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
