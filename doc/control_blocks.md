@@ -40,11 +40,11 @@ The clamps act on `stage1`, not on VCTL, so the Miller loop stays closed while c
 - While SKIP is high, 1.5 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up towards the upper clamp. A skipped half cycle moves VCTL by one bounded step.
 - While ACTIVE is low, VCTL is tied to VDDA and the Miller node to one NMOS threshold, so the capacitor holds most of the rail at handover.
 - While SOFT is high and SKIP is low, 0.8 uA is pushed into the Miller node (below the zero resistor), which walks VCTL down to the lower clamp. The push pauses while SKIP is high, so a load that the skip latch holds during soft start leaves VCTL near its working point.
-- SKIPRANGE rises when VCTL comes within about 0.13 V of the upper clamp (1.418 V at tt). A PMOS diode one gate drop below VDDA and a wide NMOS from VCTL onto it repeat the drops that set the clamp, so the sense follows it over the corners. SOFT also raises SKIPRANGE.
+- SKIPRANGE rises when VCTL comes within 0.08 to 0.16 V of the upper clamp (amp bench: 1.418, 1.388 and 1.459 V at tt, ss_cold and ff_hot, against clamps of 1.546, 1.471 and 1.620 V). A PMOS diode one gate drop below VDDA and a wide NMOS from VCTL onto it repeat the drops that set the clamp, so the sense follows it over the corners. SOFT also raises SKIPRANGE.
 
 A hold current step still reaches VCTL through the Miller capacitor before the second stage reacts, so 2 pF of MIM on VCTL keeps that edge to a few tens of mV.
 
-The table below predates the 1.2 Mohm and 4 pF network and the new hold and soft-start currents. At tt the new network gives 93.2 dB of gain, a -0.43 mV offset, clamps at 0.354 and 1.546 V, 20.7 mV of VCTL step for one 38 ns SKIP pulse and 0.36 V/us while SKIP is held high (amp bench, tt).
+The table below predates the 1.2 Mohm and 4 pF network and the new hold and soft-start currents. The new network gives 93.2, 92.5 and 82.0 dB of gain, offsets of -0.43, 0.03 and -0.92 mV, and +14.4, +18.6 and +9.7 dB above the zero at tt, ss_cold and ff_hot (amp bench). At tt one 38 ns SKIP pulse leaves a VCTL step of 20.7 mV, and VCTL rises at 0.36 V/us while SKIP is held high.
 
 | Figure (amp bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -12,7 +12,7 @@ A second fault showed once skipping was stopped. A volt of VCTL moves the delive
 
 ## Fix so far
 
-- The amplifier has a skip-range sense (`SKIPRANGE`). It is high while VCTL is within about 0.13 V of the upper clamp (1.418 V against a 1.546 V clamp, amp bench, tt), or while SOFT is high. The sense repeats the clamp's own drops, so it follows the clamp over the corners: a PMOS diode one gate drop below VDDA, and a wide NMOS from VCTL onto it.
+- The amplifier has a skip-range sense (`SKIPRANGE`). It is high while VCTL is within 0.08 to 0.16 V of the upper clamp (1.418, 1.388 and 1.459 V against clamps of 1.546, 1.471 and 1.620 V at tt, ss_cold and ff_hot, amp bench), or while SOFT is high. The sense repeats the clamp's own drops, so it follows the clamp over the corners: a PMOS diode one gate drop below VDDA, and a wide NMOS from VCTL onto it.
 - The skip latch holds SKIP low while SKIPRANGE is low, in the same gate as the passive hold. The latch still decides at every strobe.
 - The Miller network is 1.2 Mohm and 4 pF (was 240 kohm and 20 pF), which keeps the zero near 34 kHz and raises the gain above the zero from -2.9 to +14.4 dB (amp bench, tt). The soft-start push is 0.8 uA and the skip hold 1.5 uA to keep their rates, and the hold now exceeds the push, so a light load that skips most half cycles keeps VCTL at the top through soft start.
 

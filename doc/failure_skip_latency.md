@@ -38,3 +38,15 @@ None of these changes was kept, and the whole circuit was not run with them.
 - Cross-coupled loads at half the diodes need the level trimmed up by about 3 mV, and the ramp chatter must then be checked again, since it doubled at tt.
 - Tail copies of a smaller area need their residual boost at balance removed before they can relieve PD1 and PD2.
 - Tail copies taken from the amplifier's quarter-scale nodes rather than from PD2, which frees PD1 and PD2 of four gates.
+
+## Low-threshold latch inputs
+
+At ss_cold the decision takes 4.7 ns and the level reads 4.57 mV, against 1.5 ns and 2.5 mV (skip bench, ss_cold, schematic, after the skip range gate). We tried pfet_01v8_lvt for the two latch inputs at the same size, so that the held inputs near 0.6 V leave them more overdrive:
+
+| Corner | Level, mV | Ramp edges | Delay, ns |
+| --- | --- | --- | --- |
+| ss_cold | 2.36 (was 4.57) | 56 (was 2) | 0.74 (was 4.70) |
+| tt | 2.51 (was 1.58) | 36 (was 34) | 18.0 (was 1.22) |
+| ff_hot | 3.90 (was 1.41) | 82 (was 52) | 18.0 (was 0.77) |
+
+The change was dropped. With low-threshold inputs the latch's input pair stays on through reset at tt and ff_hot, and one of the two delay steps missed its strobe. The ss_cold run was a copy of the bench with its corner header, the other two were `signoff sim`. A latch whose inputs sit at a level that suits all three corners (for example an NMOS-input latch fed through level-shifting followers) is still to be tried.
