@@ -18,7 +18,7 @@ A second fault showed once skipping was stopped. A volt of VCTL moves the delive
 
 ## Attempts and figures
 
-All runs are schematic, at tt, with `--samples 0`. Runs marked "probe" are copies of the signoff run with internal nodes saved and the bench's own post applied.
+All runs are schematic, with `--samples 0`, at tt unless the table says otherwise. Runs marked "probe" are copies of the signoff run with internal nodes saved and the bench's own post applied.
 
 | Change | Bench, condition | Figure |
 | --- | --- | --- |
@@ -33,6 +33,8 @@ All runs are schematic, at tt, with `--samples 0`. Runs marked "probe" are copie
 | same | loadstep, 1 mA | ring 0% (was 35.4%), droop -14.8 mV |
 | same | rectifier, 2.4 V, 2 mA | rail +105.3 mV, settle 5.5%, quiescent 157 uA |
 | same, soft-start push paused while SKIP is high | rectifier, 2.4 V, 2 mA, probe | rail +108.7 mV; the amplifier itself still took VCTL to the lower clamp during soft start |
+| held low below the range, 1.2 Mohm and 4 pF, soft-start pause (committed) | loadstep, 2 mA | ring 0%, droop 33.5 mV |
+| same | loadstep, ff_hot, 2 mA | ring 0%, droop 39.3 mV (was 66 mV) |
 | no range gate, 1.2 Mohm and 4 pF, soft-start pause | rectifier, 2.4 V, 2 mA, probe | rail -113.9 mV, the same limit cycle as before with VCTL at the lower clamp |
 
 The raised level kept the latch in the loop and the bursts came back at the higher level, so it was dropped. The PMOS copy of the upper clamp tripped lower at ss_cold than at tt (1.28 against 1.19 V), the opposite of the clamp (1.471 against 1.546 V), and was replaced by the sense above.

@@ -49,4 +49,4 @@ At ss_cold the decision takes 4.7 ns and the level reads 4.57 mV, against 1.5 ns
 | tt | 2.51 (was 1.58) | 36 (was 34) | 18.0 (was 1.22) |
 | ff_hot | 3.90 (was 1.41) | 82 (was 52) | 18.0 (was 0.77) |
 
-The change was dropped. With low-threshold inputs the latch's input pair stays on through reset at tt and ff_hot, and one of the two delay steps missed its strobe. The ss_cold run was a copy of the bench with its corner header, the other two were `signoff sim`. A latch whose inputs sit at a level that suits all three corners (for example an NMOS-input latch fed through level-shifting followers) is still to be tried.
+The change was dropped. We did not find out why the delay grew to 18 ns at tt and ff_hot, and only the worse of the two delay steps was read. The ss_cold run was a copy of the bench with its corner header, the other two were `signoff sim`. A latch whose inputs sit at a level that suits all three corners (for example an NMOS-input latch fed through level-shifting followers) is still to be tried.
