@@ -35,6 +35,8 @@ All runs are schematic, with `--samples 0`, at tt unless the table says otherwis
 | same, soft-start push paused while SKIP is high | rectifier, 2.4 V, 2 mA, probe | rail +108.7 mV; the amplifier itself still took VCTL to the lower clamp during soft start |
 | held low below the range, 1.2 Mohm and 4 pF, soft-start pause (committed) | loadstep, 2 mA | ring 0%, droop 33.5 mV |
 | same | loadstep, ff_hot, 2 mA | ring 0%, droop 39.3 mV (was 66 mV) |
+| same | startup, 2.6 V, 1.8 kohm | final offset +54.2 mV (was -61.0 mV), rail_max 1.916 V |
+| same | startup, 2.6 V, 2 mA applied at READY | final offset -53.3 mV (was -7.8 mV, a regression) |
 | no range gate, 1.2 Mohm and 4 pF, soft-start pause | rectifier, 2.4 V, 2 mA, probe | rail -113.9 mV, the same limit cycle as before with VCTL at the lower clamp |
 
 The raised level kept the latch in the loop and the bursts came back at the higher level, so it was dropped. The PMOS copy of the upper clamp tripped lower at ss_cold than at tt (1.28 against 1.19 V), the opposite of the clamp (1.471 against 1.546 V), and was replaced by the sense above.
@@ -42,5 +44,6 @@ The raised level kept the latch in the loop and the bursts came back at the high
 ## Still open
 
 - At 2.4 V and 2 mA VCTL sits at the lower clamp during soft start, since the skip bursts keep the rail low on average. Once SOFT falls the bursts stop, the rail rises to about 1.9 V, and VCTL from 0.4 up to 1.27 V barely changes the delivered current while the leveler is still trimming the drive. The 4 us window of the rectifier bench falls into that recovery, so the headroom row now misses high (+105 mV) instead of low (-108 mV). The typed drives come from the first circuit and have not been regenerated.
+- The start-up rows show the same slow recovery: 10 us after READY the rail is still 54 mV high at 1 mA, and 53 mV low when 2 mA is applied at READY.
 - The stall of VCTL below the upper clamp limits the shortest conduction the amplifier reaches. We suspect the soft onset of the upper clamp, which conducts into `stage1` well below its level, but this has not been separated.
 - The shortest pulse at the top of the VCTL range (243 to 253 pC near a 5 V peak, comparator bench) and the small VCTL authority are the comparator's. With a shorter pulse and a steeper turn-off shift the range sense could sit closer to the clamp.
