@@ -9,6 +9,6 @@ The turn-on detector released the tie only about 2 ns after the pin crossed the 
 ## Fix
 
 - The detector's sink is raised while engaged, and the tie is released when the switch turns off at the end of a full-conduction pulse. The droop is now set by coupling alone, about 0.3 V at tt.
-- The well then recharges from VDDA through the selector once the pin is a threshold down, which costs about 15 to 18 uA of VDDA current per side (probe of the core at tt, 2 mA, schematic). This is still open: it is the largest single item of the comparator current.
+- The well then recharges from the rail through the selector (from VDDA when this note was written; the rail-side devices are now on VOUT) once the pin is a threshold down, which costs about 15 to 18 uA of VDDA current per side (probe of the core at tt, 2 mA, schematic). This is still open: it is the largest single item of the comparator current.
 
 A MIM reservoir from the well to the rail was tried and removed, since it only moved the same charge through VDDA.

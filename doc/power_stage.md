@@ -18,11 +18,11 @@ The switch is wider than the 1.2 mm of the architecture's budget table, because 
 | Tie | From | Gate | On while |
 |---|---|---|---|
 | pin-side | pin | TIE, VDDA logic | the turn-on detector reads the pin above the rail, in active mode |
-| rail-side | VDDA | RAILTIE, 0 V to the well | the turn-on detector reads the pin below the rail, in active mode |
+| rail-side | VOUT | RAILTIE, 0 V to the well | the turn-on detector reads the pin below the rail, in active mode |
 
 RAILTIE is a NAND of BELOW and ACTIVE powered from the well, so it swings to the well and holds the rail-side tie off in passive mode, when ACTIVE is low. Neither tie reads the switch gate, since the gate's pull-up runs from the well that the ties hold.
 
-In the core the selector's rail device, the rail-side tie and the comparator's reference device are connected to VDDA, not to VOUT, so that only the switch drains carry current into VOUT. VDDA and VOUT are one node above the IP.
+In the core the selector's rail device, the rail-side tie and the passive-mode gate tie are connected to VOUT. Each well follows its pin up to the tank peak on every cycle, and its charge is returned to the rail as switching loss. On VDDA that charge flowed out of the IP at a 4.5 V peak (mean VDDA current of -0.1 to -1 mA), which hid the quiescent current. The comparator's reference device stays on VDDA, so its bias counts as quiescent current. VDDA and VOUT are one node above the IP.
 
 ## Comparator
 
