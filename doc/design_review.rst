@@ -277,6 +277,111 @@ cores), which is the run that the README's table reports.
      - As R14.
      - As R14.
 
+Review of the integrated circuit
+--------------------------------
+
+The integrated circuit of the previous section was read again from waveforms
+of ``signoff sim`` runs with internal nodes saved, at the points where the
+whole run missed. The findings below (I1 to I8) were found that way, and
+each fix was checked in ``signoff sim`` runs before the whole run of this tree that the README reports (69 minutes on 6 cores), whose figures are given here. The figures in the table above are from the previous whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The skip latch stopped deciding below a VDDA of about 1.75 V at
+       ss_cold, and the keeper held SKIP high while the rail fell, for good
+       (tt, 4.5 V, 0.1 mA: rail at 1.418 V; ss_cold start-up: -659 mV).
+     - blocker
+     - The strobe delay's pull-ups reset their node within the strobe's low
+       phase (``doc/failure_skip_pulse_recovery.md``).
+     - Row ``function``: -659 mV at ss_cold before, +47.5 to +58.8 mV at every corner in the whole run (missed, listed, now high). Rows ``skip_threshold`` and ``skip_delay`` at tt unchanged (2.03 mV, 1.22 ns).
+   * - I2
+     - In every preset run FB started at the rail, since VDDA and VOUT
+       counted as 0 V in the initial charge of the divider's capacitors,
+       and the latch skipped for over a microsecond.
+     - major (testbench)
+     - VDDA, VOUT and the rail preset together in the harness
+       (``doc/failure_preset_rail_dump.md``).
+     - Row ``headroom`` at ss_cold, 2.4 V and 2 mA: -809 mV before, -224 mV in the whole run (missed, listed; I8 sets it now). Met at tt and ff_hot.
+   * - I3
+     - In preset runs the handover detector dropped ACTIVE for about 0.15 us
+       while the bias line charged.
+     - minor (testbench)
+     - The bias line starts near its level in preset runs. A filter on the
+       detector's sink removed the drop but let ACTIVE rise at a VDDA of
+       1.07 V from rest, and was not kept
+       (``doc/failure_ss_cold_regulation.md``).
+     - Every preset whole-circuit run.
+   * - I4
+     - A switch turned on as ACTIVE rose stayed on after its pin fell below
+       the rail, because the turn-off detector needs pin current to trip; the
+       rail emptied into the tank.
+     - blocker
+     - The half-cycle latch is also set by BELOW while the switch is on.
+     - Row ``headroom`` at ss_cold, 2.4 V and 2 mA: -809 mV before, -224 mV in the whole run (missed, listed; I8 sets it now). Met at tt and ff_hot.
+   * - I5
+     - The passive gate tie fed the tank into VDDA at a 4.5 V peak, and the
+       well charge returned into VDDA, so the mean VDDA current was negative
+       and the quiescent figure was refused.
+     - major
+     - Wider PASSIVE pull-down, well devices and passive gate tie on VOUT
+       (``doc/failure_vdda_feed.md``).
+     - Rows ``quiescent`` (95 to 108 uA at tt) and ``vdda_current`` (at most 118 uA): met at every point in the whole run.
+   * - I6
+     - The comparator bench's high drive was fixed, so its tank peaked at 3.6
+       V with the first comparator and at 5.5 to 5.8 V with this one, while
+       its rows are defined at a 4.5 V peak.
+     - major (testbench)
+     - The drive is scaled from two trial runs to a 4.5 V peak (4.40 to
+       4.52 V reached).
+     - Rows ``shortest_pulse`` (100 to 128 pC), ``turnon_overshoot`` and ``comparator_well_margin``: missed, listed, now read at a 4.5 V peak.
+   * - I7
+     - At 2 mA the latch skipped three to five pulses at a time while VCTL sat
+       mid-range, and the rail limit-cycled at about 1 MHz.
+     - major
+     - Skipping is held off below the top of the VCTL range (SKIPRANGE), and
+       the amplifier's proportional gain is raised
+       (``doc/failure_loop_limit_cycle.md``).
+     - Row ``stability``: 0% at tt and ff_hot, 2 mA, missed at ss_cold (71.2%) and at 1 mA at tt and ss_cold, listed.
+   * - I8
+     - At ss_cold the overdrive detector reads dropout during regulation:
+       with VCTL at its lower clamp the pins peak only a switch drop above the
+       rail, which holds VCTL at the clamp in turn.
+     - major
+     - Not fixed. A peak-hold on the detector's tap is the next step
+       (``doc/failure_overdrive_trip.md``).
+     - Rows ``headroom`` at ss_cold and ``overdrive_trip`` (260 mV at ss_cold): missed, listed.
+
+   * - I9
+     - At the ff_cold and fs_cold crossings the on-resistance testbench never
+       closed the P switch, whose gate followed the pin to 26 V.
+     - major
+     - Not traced (``doc/crossings.md``).
+     - ``make crossings``, listed as ``corner_crossings``.
+
+In the same whole run the earlier findings stand as follows:
+
+- R5: no run latched into a collapse, but at ss_cold, 4.5 V and 2 mA the
+  circuit still drops to passive mode now and then (``rail`` -337 mV).
+- R6: ``rail`` at 4.5 V and 0.1 mA reads +89 to +100 mV, set by the
+  shortest pulse.
+- R9: met, 95 to 108 uA at tt.
+- R10: met at 2 mA at tt and ff_hot, missed at ss_cold and at 1 mA.
+- R13: regressed, ``rail_sigma`` 44.8 mV over 20 samples, since four samples
+  leave regulation low. ``rail_sigma_skip`` is met (10.9 mV).
+- R14: 399 CPU-minutes for the whole signoff run, listed as
+  ``simulation_time``.
+- V2: ``skip_offset_sigma`` met (1.85 mV over 20 samples).
+- V3: ``make passive-rail`` on this circuit gives 68.4 mV of margin at tt
+  and 0.5 mV at ss_cold against 150, listed.
+
 Findings during the first cut
 -----------------------------
 

@@ -45,85 +45,88 @@ charge than the load takes.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/bairect.toml` of this tree in the work tree at the tt,
-ss_cold and ff_hot corners, the same run that `make test` makes. "Worst" is
-the value farthest from the limit over the corners and conditions of the row,
-and "Where" names it. Rows whose bench or part is not built, and rows not met,
-are listed in `signoff/pending` with their reasons. That run took 53.5
-minutes on 8 cores and 384 CPU-minutes, against a budget of 200 for the whole
+`signoff run signoff/bairect.toml -j 6` of this tree in the work tree at the
+tt, ss_cold and ff_hot corners, the same run that `make test` makes. "Worst"
+is the value farthest from the limit over the corners and conditions of the
+row, and "Where" names it. Rows whose bench or part is not built, and rows not
+met, are listed in `signoff/pending` with their reasons. That run took 69
+minutes on 6 cores and 399 CPU-minutes, against a budget of 200 for the whole
 of `.ci/run` (see the simulation-time note).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `function_tt` | at least -40, at most 40 mV | -61.013 mV | tt | missed, listed |
-| `function` | at least -40, at most 40 mV | -659.03 mV | ss_cold | missed, listed |
-| `rail` | at least -40, at most 40 mV | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
-| `rail_sigma` | at most 12 mV | 10.771 mV | tt, sigma of 20 samples | met |
-| `headroom` | at least -40, at most 40 mV | -808.78 mV | ss_cold load_current=0.002 tank_peak=2.4 | missed, listed |
-| `efficiency` | at least 65 % | 41.436 % | ss_cold load_current=0.002 tank_peak=2.6 | missed, listed |
-| `efficiency_typical` | at least 78 % | 78.171 % | tt load_current=0.002 tank_peak=2.6 | met (stretch) |
-| `reverse` | at most 3 % | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
-| `quiescent` | at most 110 uA | no value in 2 of 4 runs | tt at 4.5 V | not measured, listed |
-| `startup` | at most 20 us | 4.4783 us | ss_cold | met |
-| `stability` | at most 25 % | 70.385 % | tt load_current=0.002 | missed, listed |
-| `line` | at least -3, at most 3 mV/V | 94.912 mV/V | ss_cold | missed (stretch) |
-| `model_agreement` | at least -3, at most 3 points | no model yet |  | not measured, listed |
-| `well_margin` | at least -300 mV | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
-| `well_margin_efficiency` | at least -300 mV | -601.12 mV | ff_hot load_current=0.002 tank_peak=2.6 | missed, listed |
-| `rail_max` | at most 1.95 V | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
-| `settled` | at most 0.5 % | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
-| `startup_rail_max` | at most 1.95 V | 1.8634 V | ff_hot | met |
-| `startup_onset_peak` | at most 4.5 V | 3.6605 V | ff_hot | met |
-| `startup_strong_rail_max` | at most 1.95 V | 2.2364 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
-| `startup_grid` | at least -40, at most 40 mV | -436.63 mV | ss_cold load_current=0.0003 tank_peak=4.0 | missed, listed |
-| `startup_ready_load` | at least -40, at most 40 mV | -44.683 mV | ff_hot ready_load=0.002 tank_peak=2.6 | missed, listed |
-| `droop` | at most 40 mV | 307.84 mV | ss_cold load_current=0.002 | missed, listed |
-| `vdda_current` | at most 200 uA | no value in 4 of 12 runs | tt, ss_cold at 4.5 V | not measured, listed |
-| `rail_sigma_skip` | at most 12 mV | 148.35 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | missed, listed |
-| `startup_rising` | at least 0.01 V/us | 0.25034 V/us | tt | met |
-| `amp_gain` | at least 60 dB | 80.785 dB | ff_hot | met |
-| `amp_offset` | at least -3, at most 3 mV | -0.9171 mV | ff_hot | met |
-| `amp_offset_sigma` | at most 3 mV | 1.5316 mV | tt, sigma of 20 samples | met |
-| `skip_threshold` | at least 0, at most 2.5 mV | 4.5773 mV | ss_cold | missed, listed |
-| `skip_offset_sigma` | at most 3 mV | 3.6442 mV | tt, sigma of 20 samples | missed, listed |
-| `divider_tap` | at least 0.85, at most 0.95 V | 0.90021 V | tt | met |
-| `divider_ratio_sigma` | at most 0.0025  | 0.0015772 | tt, sigma/mean of 20 samples | met |
-| `handover_level` | at least 1.2, at most 1.4 V | 1.2543 V | ff_hot | met |
-| `handover_hysteresis` | at least 100 mV | 118.87 mV | ff_hot | met |
+| `function_tt` | at least -40, at most 40 mV | 58.77789 mV | tt | missed, listed |
+| `function` | at least -40, at most 40 mV | 58.77789 mV | tt | missed, listed |
+| `rail` | at least -40, at most 40 mV | -336.9455 mV | ss_cold load_current=0.002 tank_peak=4.5 | missed, listed |
+| `rail_sigma` | at most 12 mV | 44.75064 mV | tt, sigma of 20 samples | missed, listed |
+| `headroom` | at least -40, at most 40 mV | -224.3009 mV | ss_cold load_current=0.002 tank_peak=2.4 | missed, listed |
+| `efficiency` | at least 65 % | 74.95487 % | ff_hot load_current=0.002 tank_peak=2.6 | met |
+| `efficiency_typical` | at least 78 % | 75.82285 % | tt load_current=0.002 tank_peak=2.6 | missed (stretch) |
+| `reverse` | at most 3 % | 1.373035 % | tt load_current=0.0001 tank_peak=4.5 | met |
+| `quiescent` | at most 110 uA | 107.5744 uA | tt load_current=0.002 tank_peak=2.4 | met |
+| `startup` | at most 20 us | 4.512858 us | ss_cold | met |
+| `stability` | at most 25 % | 71.18712 % | ss_cold load_current=0.002 | missed, listed |
+| `line` | at least -3, at most 3 mV/V | -22.36014 mV/V | tt | missed (stretch) |
+| `model_agreement` | at least -3, at most 3 points | no model yet | | not measured, listed |
+| `well_margin` | at least -300 mV | -666.6731 mV | ff_hot load_current=0.002 tank_peak=4.5 | missed, listed |
+| `well_margin_efficiency` | at least -300 mV | -548.5118 mV | ss_cold load_current=0.002 tank_peak=2.6 | missed, listed |
+| `rail_max` | at most 1.95 V | 2.300435 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
+| `settled` | at most 0.5 % | 3.430757 % | ff_hot load_current=0.002 tank_peak=2.4 | missed, listed |
+| `startup_rail_max` | at most 1.95 V | 1.932569 V | ff_hot | met |
+| `startup_onset_peak` | at most 4.5 V | 3.675668 V | ff_hot | met |
+| `startup_strong_rail_max` | at most 1.95 V | 2.173135 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
+| `startup_grid` | at least -40, at most 40 mV | 78.383 mV | ff_hot load_current=0.0003 tank_peak=4.0 | missed, listed |
+| `startup_ready_load` | at least -40, at most 40 mV | -58.96018 mV | ff_hot ready_load=0.002 tank_peak=2.6 | missed, listed |
+| `droop` | at most 40 mV | 43.31022 mV | tt load_current=0.002 | missed, listed |
+| `vdda_current` | at most 200 uA | 117.8004 uA | ff_hot load_current=0.002 tank_peak=2.4 | met |
+| `rail_sigma_skip` | at most 12 mV | 10.85063 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | met |
+| `startup_rising` | at least 0.01 V/us | 0.234389 V/us | tt | met |
+| `amp_gain` | at least 60 dB | 82.0322 dB | ff_hot | met |
+| `amp_offset` | at least -3, at most 3 mV | -0.9172 mV | ff_hot | met |
+| `amp_offset_sigma` | at most 3 mV | 1.531569 mV | tt, sigma of 20 samples | met |
+| `skip_threshold` | at least 0, at most 2.5 mV | -2.3852 mV | ff_hot | missed, listed |
+| `skip_offset_sigma` | at most 3 mV | 1.849349 mV | tt, sigma of 20 samples | met |
+| `divider_tap` | at least 0.85, at most 0.95 V | 0.900215 V | tt | met |
+| `divider_ratio_sigma` | at most 0.0025  | 0.001577232  | tt, sigma/mean of 20 samples | met |
+| `handover_level` | at least 1.2, at most 1.4 V | 1.25427 V | ff_hot | met |
+| `handover_hysteresis` | at least 100 mV | 118.927 mV | ff_hot | met |
 | `handover_delay` | at most 0.2 us | 0.0154 us | ss_cold | met |
-| `ready_level` | at least 1.71, at most 1.76 V | 1.7361 V | ff_hot | met |
-| `ron_path` | at most 15 ohm | 12.563 ohm | ff_hot | met |
-| `ron_path_tt` | at most 13 ohm | 12.084 ohm | tt | met |
-| `turnoff_delay` | at most 1.5 ns | 5.0144 ns | ss_cold | missed, listed |
-| `turnon_overshoot` | at most 0.2 V | 0.54257 V | ss_cold | missed, listed |
-| `turnon_early` | at least 0 V | 0.17742 V | ss_cold | met |
-| `shortest_pulse` | at most 50 pC | 253.41 pC | ss_cold | missed, listed |
-| `comparator_well_margin` | at least -300 mV | -679.37 mV | ss_cold | missed, listed |
-| `skip_delay` | at most 1.5 ns | 4.688 ns | ss_cold | missed, listed |
-| `skip_passive` | at most 0.1 V | 0.0043962 V | ff_hot | met |
-| `skip_clean` | at least 2, at most 2  | 48 | ff_hot | missed, listed |
+| `ready_level` | at least 1.71, at most 1.76 V | 1.73613 V | ff_hot | met |
+| `ron_path` | at most 15 ohm | 12.5634 ohm | ff_hot | met |
+| `ron_path_tt` | at most 13 ohm | 12.0835 ohm | tt | met |
+| `turnoff_delay` | at most 1.5 ns | 4.57317 ns | ff_hot | missed, listed |
+| `turnon_overshoot` | at most 0.2 V | 0.510911 V | ss_cold | missed, listed |
+| `turnon_early` | at least 0 V | 0.169049 V | ff_hot | met |
+| `shortest_pulse` | at most 50 pC | 128.331 pC | ss_cold | missed, listed |
+| `comparator_well_margin` | at least -300 mV | -710.291 mV | ff_hot | missed, listed |
+| `skip_delay` | at most 1.5 ns | 4.647 ns | ss_cold | missed, listed |
+| `skip_passive` | at most 0.1 V | 0.00261854 V | tt | met |
+| `skip_clean` | at least 2, at most 2  | 60  | ff_hot | missed, listed |
 | `overdrive_trip` | at least 50, at most 250 mV | 260.3 mV | ss_cold | missed, listed |
-| `overdrive_clear` | at most 0.2 V | 8.2185e-05 V | ff_hot | met |
-| `overdrive_hold` | at most 0.45 V | 0.36753 V | ff_hot | met |
+| `overdrive_clear` | at most 0.2 V | 8.22306e-05 V | ff_hot | met |
+| `overdrive_hold` | at most 0.45 V | 0.408691 V | ff_hot | met |
 
-This circuit is a step back from the first one on the main rows, and the
-table should be read that way. The latched collapse of the first circuit came
-from a false state of the kit's res_xhigh_po model in the comparator's
-anticipation tap, not from the wells, and is gone: the 2.6 V, 2 mA point
-regulated at every corner with the new comparator and the first circuit's
-control blocks (rectifier bench, `signoff sim`). With the strobed skip latch
-and the new amplifier in place, the rail limit-cycles 110 to 210 mV low
-at 2 mA at tt and ff_hot. At ss_cold the rail sits near 1.0 V with only 3 to
-11 uA of VDDA current, so the circuit has fallen back to passive mode, which
-sets the ss_cold misses of `function`, `headroom` and `efficiency` (in a
-`signoff sim` run at tt the preset rail dipped to 0.89 V within the first
-microsecond, below the handover level). At a
-4.5 V peak some VDDA current flows out of the IP (0.1 to 1 mA), which the
-measurement refuses, so those runs give no value. The comparators are still
-about five times too slow (shortest pulse 243 to 253 pC against 50), the
-skip latch's current copies lag FB by 130 to 190 ns, and the pin-side well tie
-still releases late. The rail sigma at 2.6 V and 1 mA is met (10.8 mV over 20
-samples).
+Against the previous whole run the latched states are gone: no run ends in
+passive mode at ss_cold, the mean VDDA current is positive at every point,
+and the efficiency (75 to 77 percent), reverse charge, quiescent current
+(95 to 108 uA at tt) and VDDA current rows are met at every corner. Three
+faults set that. The skip latch stopped deciding once VDDA fell below about
+1.75 V and held SKIP high while the rail fell, a switch turned on as ACTIVE
+rose could stay on after its pin dropped below the rail, and the passive
+gate tie fed the tank into VDDA at a 4.5 V peak. The testbench harness also
+started FB at the rail in every preset run. The review of the integrated
+circuit in the design review lists each with its fix.
+
+The rail is now regulated high rather than low. Skipping is held off until
+VCTL reaches the top of its range, which stopped the 1 MHz limit cycle at 2 mA
+(stability met at tt and ff_hot at 2 mA), but the comparators still end a
+pulse too late for conduction time alone to hold the rail: the shortest
+pulse is 100 to 128 pC at a 4.5 V peak against 50, and the turn-off delay
+4.4 to 4.6 ns against 1.5. The start-up runs end 48 to 78 mV high, and four
+of the 20 mismatch samples at 2.6 V and 1 mA leave regulation, which sets the
+rail sigma of 44.8 mV (10.8 mV in the previous run). The pin-side well tie
+still releases late, and at ss_cold the overdrive detector reads dropout
+during regulation.
 
 The rectifiers that this IP replaces, diode-connected MOS rectifiers and charge
 pumps, converted 9 to 52 percent of their input power in simulation
