@@ -11,31 +11,30 @@ integration were both slower).
 
 ## Whole run of this circuit
 
-One `signoff run signoff/bairect.toml -j 8` of the integrated circuit (the
-tree whose figures the README reports), under `/usr/bin/time` in the work
-tree, took 22,967 s of user and 74 s of system time, that is 384 CPU-minutes,
-and 53.5 minutes of wall time on 8 cores. The budget of 200 CPU-minutes for
-the whole of `.ci/run` is therefore missed by almost a factor of two, and on
-a 2-core machine the run would pass CI's 120-minute limit. The split by
-testbench was not measured in that run (signoff does not report it, and the
-decks print no CPU time), so the table below is still the count made on the
-first circuit.
+One `signoff run signoff/bairect.toml -j 6` of the tree that the README
+reports, under `/usr/bin/time` in the work tree, took 23,867 s of user and
+65 s of system time, that is 399 CPU-minutes, and 69 minutes of wall time on
+6 cores (two more cores ran `make crossings` and `make passive-rail`
+meanwhile). The previous integrated tree took 384 CPU-minutes. The budget of
+200 CPU-minutes for the whole of `.ci/run` is missed by a factor of two, so on
+a 2-core machine CI would pass its 120-minute limit. The split by testbench
+was not measured (signoff does not report it).
 
-Against the projection of 214 CPU-minutes below, the extra cost comes from
-three places:
+Block testbenches timed alone with `/usr/bin/time` around `signoff sim` at
+tt, `--samples 0`, on the tree before the skip-range change:
 
-- The strobed skip latch decides every half cycle, and its bench samples
-  (`skip_offset_sigma`, 20 samples) run a few minutes each.
-- The simulated lengths are close to the count: the rectifier runs of that
-  run add up to 209 us (203 projected) and the start-up runs to 265 us (225
-  projected), since two ss_cold start-ups ran to their 40 us limit and four
-  rectifier runs to 20 us. The per-microsecond cost was not measured in that
-  run.
-- The core has 194 devices against 226 before, but the comparators grew from
-  77 to 86 devices a side, and the new skip latch and amplifier add more.
+| Testbench | CPU |
+|---|---|
+| `skip` | 152 s, and each of its 20 mismatch samples about as long |
+| `overdrive` | 187 s |
+| `detector` | 66 s |
+| `comparator` | 26 s (three more 0.6 us runs were added since, to set the 4.5 V peak) |
+| `amp` | 6 s |
+| `ron`, `divider` | 3 s and 1.5 s |
 
-A `.ci/run` on a fresh clone of the same tree, with an empty HOME, was
-started after that run. It had not finished when this note was written.
+The skip testbench's samples (about 50 CPU-minutes) and the 40 whole-circuit
+mismatch samples of 12 us (about 90 CPU-minutes) are the largest items.
+A `.ci/run` on a fresh clone is measured below.
 
 ## What sets a run's length
 
