@@ -34,7 +34,17 @@ tt, `--samples 0`, on the tree before the skip-range change:
 
 The skip testbench's samples (about 50 CPU-minutes) and the 40 whole-circuit
 mismatch samples of 12 us (about 90 CPU-minutes) are the largest items.
-A `.ci/run` on a fresh clone is measured below.
+## Clean-clone CI
+
+`.ci/run` on a fresh clone of commit 6101180 (the tree of the README's
+table; later commits change only documents), with an empty HOME and
+CI=true, under `/usr/bin/time -v` on this 8-core machine: 102 pytest cases
+passed, then SIGNOFF OPEN, exit 0. It took 25,576 s of user and 74 s of
+system time, that is 428 CPU-minutes, and 56.4 minutes of wall time. Every
+figure of its signoff run equals the work-tree run's. The whole `.ci/run`
+therefore misses both its budget of 200 CPU-minutes and the limit of 240, and
+on a 2-core machine it would take about 3.6 hours, past CI's 120 minutes. It
+is listed as `simulation_time`.
 
 ## What sets a run's length
 
