@@ -282,7 +282,7 @@ Review of the integrated circuit
 
 The integrated circuit of the previous section was read again from waveforms
 of ``signoff sim`` runs with internal nodes saved, at the points where the
-whole run missed. The findings below (I1 to I8) were found that way, and
+whole run missed. The findings below (I1 to I9) were found that way, I9 at the corner crossings,, and
 each fix was checked in ``signoff sim`` runs before the whole run of this tree that the README reports (69 minutes on 6 cores), whose figures are given here. The figures in the table above are from the previous whole run.
 
 .. list-table::

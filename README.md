@@ -108,8 +108,9 @@ simulation-time note).
 | `overdrive_clear` | at most 0.2 V | 8.22306e-05 V | ff_hot | met |
 | `overdrive_hold` | at most 0.45 V | 0.408691 V | ff_hot | met |
 
-Against the previous whole run the latched states are gone: no run ends in
-passive mode at ss_cold, the mean VDDA current is positive at every point,
+Against the previous whole run the latched states are gone: no rectifier
+run sits in passive mode over its window (the mean VDDA current is 90 to
+118 uA at every point, against 3 to 11 uA in passive mode before),
 and the efficiency (75 to 77 percent), reverse charge, quiescent current
 (95 to 108 uA at tt) and VDDA current rows are met at every corner. Three
 faults set that. The skip latch stopped deciding once VDDA fell below about
