@@ -1,0 +1,61 @@
+# Mismatch run read before the loop had settled
+
+The `mismatch` testbench reads the rail over the last 54 cycles of a 12 us run
+that starts from a preset rail at the typed drive, with the leveler off. At
+2.6 V and 1 mA this window falls in the middle of a slow settling of the
+loop, so the `rail_sigma` samples are read on a transient and not on the
+regulated rail.
+
+## What was seen
+
+A nominal run of the deck was extended to 40 us with VCTL, the amplifier's
+Miller node and the start-up nodes saved (schematic, tt, 2.6 V, 1 mA, no
+mismatch, 821 CPU-seconds on a loaded machine). The figure is the post's
+`rail_offset_mv` for a window of 54 cycles that ends at the time given.
+
+| Window end | `rail_offset_mv` | Window mean less 1.8 V |
+|---|---|---|
+| 8 us | +30.4 mV | +25.4 mV |
+| 12 us (the testbench's window) | +20.6 mV | +17.1 mV |
+| 16 us | +13.7 mV | +11.2 mV |
+| 20 us | +11.7 mV | +7.7 mV |
+| 24 us | +6.6 mV | +3.6 mV |
+| 30 us | +3.5 mV | +1.4 mV |
+| 36 us | +3.2 mV | +0.9 mV |
+| 40 us | -2.5 mV | -0.3 mV |
+
+The same 12 us run through signoff (`mismatch`, tt, 2.6 V, 1 mA,
+`--samples 0`) read +20.602 mV. The settled rail is within about 3 mV of
+1.8 V from 30 us on, so about 18 mV of the 12 us figure is settling.
+
+At 4.5 V and 0.1 mA the rail is settled by 10 us (16 us run with the same
+saves, tt, nominal, 240 CPU-seconds): windows ending at 10, 12, 14 and 16 us
+read +88.5, +87.1, +87.8 and +86.8 mV.
+
+## Cause
+
+Soft start is not the slow part. ACTIVE rises in the first microsecond, the
+soft-start timer is discharged by 2 us and SOFT is low from then on. The
+tank peak is steady at about 2.19 V from 4 us (the typed drive is that of the
+first circuit). What moves is the amplifier's integrator: the Miller node
+falls from 0.889 V at 4 us to 0.797 V at 30 us, and the rail follows it down
+from 1.826 V, a time constant of roughly 10 us. At 1 mA the rail error that
+drives the integrator is only tens of millivolts, so the Miller capacitor
+charges slowly.
+
+## What would fix it
+
+- Running each sample to about 34 us (30 us of settling and the 4 us
+  window) would read the settled rail, but it nearly triples the cost of the
+  20 samples at this condition (about 40 CPU-minutes more at the measured
+  rate).
+- Presetting the Miller node, stage1 and VCTL to their settled values would
+  shorten the settling. A preset in the amplifier alone is undone at the
+  start, because the handover ties VCTL to VDDA and holds the Miller node at
+  one threshold while ACTIVE is low, and soft start then pushes VCTL down.
+  The preset therefore also needs ACTIVE high and the soft-start timer
+  discharged at time zero, which are nodes of the start-up cell.
+
+Neither was done in this change. The testbench is unchanged, and the
+`rail_sigma` figure (44.8 mV over 20 samples) must be read as the spread of a
+12 us transient until the samples are run settled.
