@@ -61,7 +61,9 @@ Cfb FB 0 20f
 * MISMATCH SAMPLE
 * The kit's mismatch switch is set only in a sample's run, and the sample rows
 * read the threshold alone. A sample's ramp therefore stops once SKIP has
-* risen, and the falling ramp and the delay run are left out.
+* risen, and the falling ramp and the delay run are left out. A sample with
+* SKIP already high at 10 us stops there and fails its rise measure, where
+* the full ramp gave a figure only if the latch chattered back down.
 .csparam sample={MC_MM_SWITCH}
 .csparam half_supply={vdd/2}
 

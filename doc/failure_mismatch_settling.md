@@ -43,18 +43,36 @@ from 1.826 V, a time constant of roughly 10 us. At 1 mA the rail error that
 drives the integrator is only tens of millivolts, so the Miller capacitor
 charges slowly.
 
+## Presets tried
+
+Two 12 us runs of the same deck at tt, 2.6 V, 1 mA (nominal) added initial
+conditions taken from the 36 to 40 us average of the long run.
+
+| Preset | Rail offset, windows ending at 8, 10 and 12 us | CPU |
+|---|---|---|
+| none (the testbench) | +30.4, +26.6, +20.6 mV | 296 s (signoff run) |
+| Miller node 0.797 V, stage1 0.795 V, VCTL 1.04 V | -8.7, -9.1, -9.1 mV | 231 s |
+| the same, with ACTIVE high, PASSIVE low, the soft-start timer discharged, SEEN high and DROPOUT low | -34.9, -29.1, -23.1 mV | 236 s |
+
+The amplifier preset brings the rail within about 6 mV (window mean) of its
+settled value by 4 us, but the remainder decays with the same 10 us time
+constant (mean -6.4 mV at 8 us, -4.8 mV at 12 us). Presetting the start-up
+cell as well is worse: SEEN falls while the tank rings up, DROPOUT rises near
+2 us and clamps VCTL, and the rail starts 30 mV low.
+
+A preset also changes what a sample measures. Each sample's settled Miller
+voltage differs from the nominal one, so a short run from the nominal preset
+reads the rail at the nominal integrator state and not the sample's
+closed-loop offset, which still takes about three time constants to appear.
+
 ## What would fix it
 
-- Running each sample to about 34 us (30 us of settling and the 4 us
-  window) would read the settled rail, but it nearly triples the cost of the
-  20 samples at this condition (about 40 CPU-minutes more at the measured
-  rate).
-- Presetting the Miller node, stage1 and VCTL to their settled values would
-  shorten the settling. A preset in the amplifier alone is undone at the
-  start, because the handover ties VCTL to VDDA and holds the Miller node at
-  one threshold while ACTIVE is low, and soft start then pushes VCTL down.
-  The preset therefore also needs ACTIVE high and the soft-start timer
-  discharged at time zero, which are nodes of the start-up cell.
+- Running each sample at 2.6 V and 1 mA to about 34 us (30 us of settling
+  and the 4 us window) reads the settled rail, at about 40 CPU-minutes more
+  for the 20 samples at the measured rate.
+- A faster integrator in the amplifier would shorten the settling of every
+  preset run (`mismatch`, `loadstep`, `line`, `rectifier`), which is a
+  design change.
 
 Neither was done in this change. The testbench is unchanged, and the
 `rail_sigma` figure (44.8 mV over 20 samples) must be read as the spread of a

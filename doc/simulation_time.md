@@ -17,15 +17,14 @@ reports, under `/usr/bin/time` in the work tree, took 23,867 s of user and
 6 cores (two more cores ran `make crossings` and `make passive-rail`
 meanwhile). The previous integrated tree took 384 CPU-minutes. The budget of
 200 CPU-minutes for the whole of `.ci/run` is missed by a factor of two, so on
-a 2-core machine CI would pass its 120-minute limit. The split by testbench
-was not measured (signoff does not report it).
+a 2-core machine CI would pass its 120-minute limit.
 
 Block testbenches timed alone with `/usr/bin/time` around `signoff sim` at
 tt, `--samples 0`, on the tree before the skip-range change:
 
 | Testbench | CPU |
 |---|---|
-| `skip` | 152 s, and each of its 20 mismatch samples about as long |
+| `skip` | 152 s, and each of its 20 mismatch samples about as long (about 46 s a sample since the samples stop at the threshold) |
 | `overdrive` | 187 s |
 | `detector` | 66 s |
 | `comparator` | 26 s (three more 0.6 us runs were added since, to set the 4.5 V peak) |
@@ -34,6 +33,7 @@ tt, `--samples 0`, on the tree before the skip-range change:
 
 The skip testbench's samples (about 50 CPU-minutes) and the 40 whole-circuit
 mismatch samples of 12 us (about 90 CPU-minutes) are the largest items.
+
 ## Clean-clone CI
 
 `.ci/run` on a fresh clone of commit 6101180 (the tree of the README's
@@ -45,6 +45,20 @@ figure of its signoff run equals the work-tree run's. The whole `.ci/run`
 therefore misses both its budget of 200 CPU-minutes and the limit of 240, and
 on a 2-core machine it would take about 3.6 hours, past CI's 120 minutes. It
 is listed as `simulation_time`.
+
+The split of that sign-off run by testbench, as the sum of the wall times of
+its runs (each run one thread):
+
+| Testbench | Runs | CPU-minutes |
+|---|---|---|
+| `mismatch` (20 samples at 2.6 V and 1 mA, 20 at 4.5 V and 0.1 mA, 12 us each) | 40 | 140 |
+| `startup` | 12 | 69 |
+| `skip` (3 corners and 20 samples) | 23 | 51 |
+| `loadstep` | 6 | 50 |
+| `rectifier` | 15 | 47 |
+| `line` | 3 | 20 |
+| `overdrive` | 3 | 11 |
+| the other block testbenches | | under 10 |
 
 ## What sets a run's length
 
@@ -66,8 +80,9 @@ With the drive typed, the runs end as follows.
 | `rectifier` | 7 us after the rail first reaches 1.79 V after the 3 us load ramp, or at 20 us. The leveler trims from 1.5 us after that point, so the 4 us window follows 1.5 us of trim. |
 | `startup` | 10 us after READY has risen with soft start over, or at 40 us |
 | `loadstep` | 23 us: trim until 10 us, step down at 11 us, back up at 17 us, 6 us after each step |
-| `mismatch` | 12 us at the typed drive with the leveler off, unchanged |
+| `mismatch` | 12 us at the typed drive with the leveler off |
 | `line` | 21 us: low window ends at the step at 11 us, high window is the last 4 us |
+| `skip` | corner run: 33.4 us ramp and a 13 us delay run; mismatch sample: stops at the first rise of SKIP after 10 us, about 16.5 us |
 
 The rectifier's length is the one that follows the circuit, so a point that
 regulates late runs longer, and a point that never regulates runs the full
@@ -80,10 +95,91 @@ after the rail regulates. The count is one parameter, `settle_us` in
 `benches/rectifier.sp`, and each extra microsecond costs about 2.8
 CPU-minutes over the 15 rectifier runs.
 
-The mismatch runs keep their 12 us. At the typed drive their tank peak was
-still rising at the end on the first circuit (2.46 V at 9 us, 2.73 V at
-12 us, at tt, 2.6 V and 1 mA), so they must not be shortened without a
-look at that drift.
+A run of the skip testbench that is a mismatch sample is told apart by the
+kit's mismatch switch (`MC_MM_SWITCH`), which signoff sets to 1 only in a
+sample's `run.sp`. The sample rows read `threshold_mv` alone, so a sample
+stops on the first rise of SKIP after 10 us and runs neither the falling
+ramp nor the delay run. The corner runs are unchanged.
+
+## Where the time goes on this circuit
+
+The split below is read from the decks, and the settling from runs at tt
+that saved the amplifier's and the start-up cell's slow nodes (schematic,
+nominal). CPU shares are of the clean-clone CI run.
+
+| Testbench | Share of CPU | Before the first window | Windows | What is settling before the window |
+|---|---|---|---|---|
+| `mismatch` | 33% | 8.0 of 12 us | last 54 cycles | at 2.6 V and 1 mA the amplifier's integrator, which is not settled at 12 us; at 4.5 V and 0.1 mA settled by 10 us |
+| `startup` | 16% | none | the whole run from rest | the run is the start-up being measured |
+| `skip` | 12% | 10 us at a 1.785 V rail | rising and falling ramp, 23.4 us, and the delay run | bias and latch; samples need only the rising ramp |
+| `loadstep` | 12% | 11 of 23 us | 6 us after each step | the leveler trims the first circuit's drive, and the integrator is still moving at the step |
+| `rectifier` | 11% | about 6 of 10 to 13 us | last 54 cycles | load ramp to 3 us, then 1.5 us of trim |
+| `line` | 5% | 7 of 21 us | 54 cycles before the step at 11 us, last 54 cycles | load ramp and trim |
+
+At 2.6 V and 1 mA the mismatch run's window lies in the middle of a slow
+settling of the integrator (time constant about 10 us). Soft start is over
+by 2 us and the tank peak is steady from 4 us, at 2.19 V rather than 2.6 V
+because the typed drive is the first circuit's. The rail then follows the
+Miller node down, and its offset reads +20.6 mV at 12 us (the signoff run
+of the unchanged deck took 296 CPU-seconds) against about 3 mV or less from
+30 us on. The run therefore cannot be shortened without moving the figure,
+and a settled figure costs more, not less. This is described in the note on
+the mismatch run's settling. At 4.5 V and 0.1 mA the window ending at 10 us
+reads +88.5 mV against +87.1 mV at 12 us and +86.8 to +87.8 mV later, so
+2 us could be saved there at a 1.5 mV shift of the nominal figure, which is
+not done.
+
+### Skip samples before and after
+
+Runs of `signoff sim signoff/bairect.toml skip --corner tt -j 1` on this
+circuit's schematic, timed with `/usr/bin/time` while other work shared the
+machine. The sample times are the wall times of each run in the log.
+
+| Run | Before | After |
+|---|---|---|
+| corner run, `--samples 0`, CPU | 145.9 s | 135.8 s |
+| corner run, every printed figure | see below | identical to before |
+| `--samples 3`, CPU of the corner run and 3 samples | 499.2 s | 264.6 s |
+| one sample, wall time | 120 to 123 s | 39 to 54 s |
+| `threshold_mv` of samples 1, 2 and 3 | 3.1646, 0.2873, 4.0149 mV | 3.1646, 0.2873, 4.0149 mV |
+| `tap_v` of samples 1, 2 and 3 | 0.892723, 0.890966, 0.893366 V | 0.892723, 0.890966, 0.893366 V |
+| `skip_offset_sigma` over 3 samples | 1.953495 mV | 1.953495 mV |
+
+The corner run's figures at tt, before and after: `threshold_mv` 2.0344,
+`hysteresis_mv` -7.6032, `ramp_edges` 32, `tap_v` 0.8927, `delay_rise_ns`
+1.199, `delay_fall_ns` 1.234, `delay_ns` 1.234, `passive_skip_v` 0.0026185,
+`blocked_skip_v` 0.0024726, `iq_ua` 7.281, `iq_skipping_ua` 7.4283. A sample
+now prints `tap_v` and `threshold_mv` only.
+
+## Estimate of the whole run after this change
+
+The skip testbench's 23 runs took 51 CPU-minutes in the clean-clone CI run,
+133 s a run. A sample now costs about 0.37 of a corner run (46 s against
+124 s above), so the 20 samples take about 16 CPU-minutes and the 3 corner
+runs about 7, 23 in all, 28 fewer. Every other testbench is unchanged, so
+the whole `.ci/run` is estimated at about 400 CPU-minutes, still twice the
+budget and over the 240 limit, and about 3.3 hours on a 2-core machine.
+
+The remaining large items and what they need:
+
+- `mismatch` (140 CPU-minutes): the runs cannot be shortened while the
+  integrator is still settling at the window. A preset of the Miller node,
+  stage1 and VCTL brought the nominal rail within about 6 mV of its settled
+  value by 4 us, but the rest still decays over about 10 us, and in a sample
+  the nominal preset would be read in place of the sample's own closed-loop
+  offset. A faster integrator would shorten this and every other preset run.
+- `startup` (69 CPU-minutes): the whole run from rest is the measurement, so
+  only fewer devices or a faster circuit shorten it.
+- `loadstep`, `rectifier` and `line` (117 CPU-minutes together): these
+  trim a drive that was typed on the first circuit. In the load-step run at
+  tt, 2.6 V and 2 mA (nominal, saved slow nodes, 484 CPU-seconds, `droop_mv`
+  43.31 mV and `ring_pct` 0 as in the sign-off run) the leveler lifts the
+  tank peak from 2.13 V to 2.72 V between 3 and 8 us, and the Miller node is
+  still falling (0.918 V at 7 us, 0.880 V at 10 us) when the load steps at
+  11 us. A `make drives` on this circuit (27 leveled runs, about 90
+  CPU-minutes once, outside CI) would remove most of the trim. The steps and
+  windows could then come earlier only once the integrator is preset, as for
+  the mismatch run.
 
 ## Measured runs
 
@@ -123,7 +219,8 @@ measurement that counts.
 
 ## Count of a whole run
 
-Rows with the same testbench and the same `at` share one run at each corner,
+This projection was made on the first circuit. The clean-clone CI run and
+the estimate above supersede its totals. Rows with the same testbench and the same `at` share one run at each corner,
 and the mismatch rows run 20 samples each at tt only. Lengths of the
 adaptive runs are those measured (start-up: 18 to 26 us at tt, 34 us at
 ss_cold); a point that does not regulate runs longer (rectifier 20 us,
