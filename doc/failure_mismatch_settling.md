@@ -68,8 +68,9 @@ closed-loop offset, which still takes about three time constants to appear.
 ## What would fix it
 
 - Running each sample at 2.6 V and 1 mA to about 34 us (30 us of settling
-  and the 4 us window) reads the settled rail, at about 40 CPU-minutes more
-  for the 20 samples at the measured rate.
+  and the 4 us window) reads the settled rail, at about 130 CPU-minutes more
+  for the 20 samples at the clean-clone CI run's rate (17.5 CPU-seconds a
+  microsecond for this testbench).
 - A faster integrator in the amplifier would shorten the settling of every
   preset run (`mismatch`, `loadstep`, `line`, `rectifier`), which is a
   design change.

@@ -82,7 +82,7 @@ With the drive typed, the runs end as follows.
 | `loadstep` | 23 us: trim until 10 us, step down at 11 us, back up at 17 us, 6 us after each step |
 | `mismatch` | 12 us at the typed drive with the leveler off |
 | `line` | 21 us: low window ends at the step at 11 us, high window is the last 4 us |
-| `skip` | corner run: 33.4 us ramp and a 13 us delay run; mismatch sample: stops at the first rise of SKIP after 10 us, about 16.5 us |
+| `skip` | 33.4 us ramp and a 13 us delay run at a corner. A mismatch sample stops at the first rise of SKIP after 10 us, at about 16.5 us. |
 
 The rectifier's length is the one that follows the circuit, so a point that
 regulates late runs longer, and a point that never regulates runs the full
@@ -109,9 +109,9 @@ nominal). CPU shares are of the clean-clone CI run.
 
 | Testbench | Share of CPU | Before the first window | Windows | What is settling before the window |
 |---|---|---|---|---|
-| `mismatch` | 33% | 8.0 of 12 us | last 54 cycles | at 2.6 V and 1 mA the amplifier's integrator, which is not settled at 12 us; at 4.5 V and 0.1 mA settled by 10 us |
-| `startup` | 16% | none | the whole run from rest | the run is the start-up being measured |
-| `skip` | 12% | 10 us at a 1.785 V rail | rising and falling ramp, 23.4 us, and the delay run | bias and latch; samples need only the rising ramp |
+| `mismatch` | 33% | 8.0 of 12 us | last 54 cycles | the amplifier's integrator, not settled at 12 us at 2.6 V and 1 mA, settled by 10 us at 4.5 V and 0.1 mA |
+| `startup` | 16% | none | the whole run from rest | nothing, the start-up is what is measured |
+| `skip` | 12% | 10 us at a 1.785 V rail | rising and falling ramp, 23.4 us, and the delay run | bias and latch, and a sample needs only the rising ramp |
 | `loadstep` | 12% | 11 of 23 us | 6 us after each step | the leveler trims the first circuit's drive, and the integrator is still moving at the step |
 | `rectifier` | 11% | about 6 of 10 to 13 us | last 54 cycles | load ramp to 3 us, then 1.5 us of trim |
 | `line` | 5% | 7 of 21 us | 54 cycles before the step at 11 us, last 54 cycles | load ramp and trim |
