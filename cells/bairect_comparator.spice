@@ -9,10 +9,12 @@ Xonsink SENSEON IB GND GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=
 * 17.5 uA, sets the minimum threshold
 Xoffsink SENSEOFF IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Near the top of VCTL the threshold must exceed the drop at the start of
-* conduction, so that a pulse there ends once the switch has closed.
-Xctlsink SENSEOFF VCTL SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* switch only
-Xoffenable SINKOFF ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* conduction, so that a pulse there ends once the switch has closed. 16 um
+* does this at a 4.5 V peak with VCTL at 1.45 V.
+Xctlsink SENSEOFF VCTL SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+* The turn-off detector is enabled with the turn-on command, not once the
+* gate reads low, so that SENSEOFF has settled from the pin by the close.
+Xoffenable SINKOFF ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-GATE FRONT END
 * The turn-on device is biased from a tap 128 mV below the reference gate, which
@@ -23,6 +25,9 @@ Xoffenable SINKOFF ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.
 Xanticipate GATEBIAS ONBIAS GND sky130_fd_pr__res_high_po_0p35 L=50.7
 * 130 fF against pin coupling
 Xbiasfilter ONBIAS VDDA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* 1 pF. The turn-off device's gate capacitance couples the pin's slope into
+* GATEBIAS, which lagged the drop by about 2 ns on the turn-off ramp.
+Xgatefilter GATEBIAS GND sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * matched unit
 Xref GATEBIAS GATEBIAS VDDA WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * four units at 10 uA
@@ -58,28 +63,38 @@ Xengagen2 ENGAGEMID ONSENSEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=
 
 * TURN-OFF CURRENT COMPARATOR
 * The excess of the turn-off device over its sinks runs into a diode and is
-* mirrored against a 10 uA load, so STOP rises as soon as the excess falls
-* below 2.5 uA. The node never swings to the pin, which keeps the delay short.
+* mirrored against a 20 uA load, so STOP rises as soon as the excess falls
+* below 5 uA. The node never swings to the pin, which keeps the delay short.
 * diode for the excess current
 Xoffclamp SENSEOFF SENSEOFF CLAMPSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch only
-Xclampenable CLAMPSRC ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclampenable CLAMPSRC ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Once STOP starts to rise it steals up to 5 uA from the clamp, so the
-* decision completes on its own.
-Xregen SENSEOFF STOP REGENSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xregensink REGENSRC IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* decision completes on its own. The switch on STOP is a low-threshold device,
+* so this starts early, and the 5 V cascode keeps the pin's swing off it.
+Xregen SENSEOFF VDDA REGENSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xregenon REGENSRC STOP REGENLOW GND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xregensink REGENLOW IB SINKOFF GND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4:1 against the clamp
 Xoffmirror STOP SENSEOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA from the reference gate
-Xoffload STOP GATEBIAS LOADSRC VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA from the reference gate, for STOP's slope
+Xoffload STOP GATEBIAS LOADSRC VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * switch only
-Xloadenable LOADSRC ONSENSEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadenable LOADSRC ON2 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HALF-CYCLE LATCH
 * DONE is set by a stop request while the switch is on, or by SKIP before
 * turn-on, and cleared while the opposite pin is high.
-* overrides the keeper
-Xsetstop DONEB STOP SETMID GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold, so STOP needs less swing
+Xsetstop DONEB STOP SETMID GND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SENSEOFF falls within a fraction of a nanosecond once the sinks win at
+* the top of VCTL, but STOP then still needs its 20 uA slope. STOPFAST is a
+* 5 V inverter on SENSEOFF that sets the latch directly in that case.
+Xsetfast DONEB STOPFAST SETMID GND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the NMOS, since the 5 V PMOS is the weaker device
+Xstopfp STOPFAST SENSEOFF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum 5 V, SENSEOFF reaches the pin while disabled
+Xstopfn STOPFAST SENSEOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * overrides the keeper
 Xsetonsense SETMID ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * A switch still on once its pin has fallen below the turn-on level is
@@ -100,12 +115,12 @@ Xdonebn DONEB DONE GND GND sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.
 
 * TURN-ON GATE
 * ONB is low while engaged, armed and active.
-* minimum logic
-Xonbp1 ONB ENGAGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum logic
-Xonbp2 ONB DONEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum logic
-Xonbp3 ONB ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 um, ONB rises about 0.15 ns after DONEB falls
+Xonbp1 ONB ENGAGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 um, ONB rises about 0.15 ns after DONEB falls
+Xonbp2 ONB DONEB VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 um, ONB rises about 0.15 ns after DONEB falls
+Xonbp3 ONB ACTIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stacked three high
 Xonbn1 ONB ENGAGE ONMID1 GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stacked three high
@@ -129,13 +144,11 @@ Xpre3n DRIVE ON2 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.4
 
 * GATE DRIVER
 * The pull-up runs from the well, so the gate can hold the switch off above
-* the rail. Its series device is off in passive mode. The pull-up's gate
-* swings from 0 V to the well, because a VDDA-level gate cannot turn it off
-* once the pin is a threshold above VDDA.
-* 300 um, turn-off charge in about 1 ns
-Xpullup GATE LIFT PULLSRC WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
-* 300 um, in series with the pull-up
-Xpassoff PULLSRC PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
+* the rail. The pull-up's gate swings from 0 V to the well, because a
+* VDDA-level gate cannot turn it off once the pin is a threshold above VDDA.
+* 300 um, turn-off charge in about 0.5 ns. The passive-mode hold is on LIFT,
+* so no series device slows it.
+Xpullup GATE LIFT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
 * overpowers the pull-up until LIFT is up
 Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
 
@@ -146,8 +159,13 @@ Xpulldown GATE DRIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4 ad=14
 * charge comes from the well, not from VDDA.
 * discharges the 0.45 pF pull-up gate at turn-off
 Xliftn LIFT ON2 LIFTLOW GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4
-* waits for the pull-down to release
-Xliftwait LIFTLOW DRIVEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+* waits for the pull-down to release, sized with its stack
+Xliftwait LIFTLOW DRIVEB LIFTACT GND sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=3 ad=4.35 as=5.8 pd=31.2 ps=42.4
+* keeps the pull-up off in passive mode, sized with its stack
+Xliftactive LIFTACT ACTIVE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=3 ad=4.35 as=5.8 pd=31.2 ps=42.4
+* Holds LIFT at the well in passive mode, when VDDA can be too low for the
+* lift stage. PASSIVEB is at the well in active mode.
+Xlifthold LIFT PASSIVEB WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum logic
 Xdrivebp DRIVEB DRIVE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum logic

@@ -69,8 +69,52 @@ Rectifier bench at tt, schematic, with the well and gate-tie changes of the note
 
 The 4.5 V, 0.1 mA run with the 2 um sink predates the gate tie's move to VOUT. Neither 2.6 V run settled (1.27 and 1.40% against the 0.5% row, rail -124 and -126 mV), so the efficiency difference is partly the state of the leveler. The tree before any of these changes read 78.2% there.
 
+## Second round
+
+We worked on two scratch decks cut from the comparator bench, both at tt on the schematic. The ramp deck is the bench's turn-off ramp test alone with a 0.05 ns step limit. The pulse deck is the bench's high-drive run at a fixed drive (2.75 V at tt, which peaks near 4.5 V) with VCTL at 1.45 V. Figures are in order of the changes. Each row includes the changes above it that were kept at the time, and two of them were reverted later, in the rows that say so.
+
+| Change | Turn-off delay, ramp deck (ns) | Shortest pulse, pulse deck (pC) | Kept |
+|---|---|---|---|
+| none | 4.87 | | |
+| low-threshold NMOS on STOP in the latch | 4.65 | | yes |
+| regeneration through a low-threshold switch behind a 5 V cascode | 4.70 | | yes |
+| turn-off front end four times wider (sense device 32 um, sinks 28 and 32 um) | 6.40 | | no |
+| the same, with 1 pF from GATEBIAS to ground | 4.22 | | filter only |
+| STOP load 20 uA | 3.86 | | yes |
+| pull-up without its series device, passive hold on LIFT | 3.42 | 88.2 | yes |
+| turn-off detector enabled by the turn-on command (ON1) | 3.38 | 73.4 | yes |
+| VCTL sink 16 um | | 66.5 | yes |
+| tap 80 kohm (200 mV) | | 66.4 | reverted |
+| LIFT pull-down stack 60 um | 3.28 | 61.8 | reverted |
+| regeneration sink 10 uA | 3.24 | 61.3 | no |
+| STOP load 40 uA | 3.02 | 60.1 | no, threshold 65 mV |
+| VCTL sink 32 um | 3.41 | 61.2 | no |
+| 5 V inverter on SENSEOFF as a second latch set (STOPFAST) | 3.33 | 51.1 | yes |
+| LIFT pull-down stack back to 30 um | 3.39 | 52.7 | yes |
+| tap back to 51 kohm | 3.42 | 53.7 | yes |
+| STOPFAST PMOS 4 um | | | no |
+
+The four-times front end was slower because its gate capacitance coupled the falling pin into GATEBIAS, which has only the reference diode to hold it. The 1 pF filter removed most of that lag, and with it the narrow front end was as fast as the wide one (3.43 ns), so we kept the narrow one. The 60 um LIFT stack raised the VDDA current of the low-peak run (drive 2.0 V, VCTL = 0) from 80.2 to 84.9 uA, and the quiescent row at 2.6 V and 2 mA read 113.3 uA with it (rectifier bench, tt), so it went back to 30 um. At ss_cold (pulse deck at a 2.68 V drive) the pulse was 77.8 pC before STOPFAST and 64.5 pC with it. Before STOPFAST, a 40 uA STOP load gave 71.5 pC there, but it raised the minimum threshold to 70 mV at ss_cold, closer to the 94 mV drop of the on-resistance bench at tt.
+
+The 80 kohm tap lowered the overshoot of the pulse deck by about 0.03 V, but the pin above the rail at the close of the low-peak run (drive 2.0 V, VCTL = 0) fell from 0.224 to 0.081 V at tt and from 0.171 to 0.081 V at ff_hot, half the margin of the turn-on early row, so the tap stays at 51 kohm. A 4 um PMOS in STOPFAST gave 60.7 pC at ss_cold (from 63.8), but it raised the minimum threshold at ff_hot from 58 to 67 mV (ramp deck at ff_hot), so it stays at 2 um.
+
+With the 16 um VCTL sink the charge per pulse falls from 116.9 pC at VCTL = 0 to 35.7 pC at 1.4 V (comparator bench, tt), against 119.0 and 72.3 pC before, so the loop sees about twice the gain over that range.
+
+## Where the time goes now
+
+Pulse deck at ss_cold with the kept changes, times from the gate falling through 0.9 V:
+
+| Step | Time (ns) |
+|---|---|
+| gate read as low (ONSENSE) | 0.35 |
+| STOPFAST high, DONEB low | 0.9 |
+| ON1 low | 1.05 |
+| LIFT low | 1.5 |
+| gate back at 0.9 V | 1.85 |
+
+On the ramp deck the detector itself still takes about 2 ns. The turn-off device's current changes by only about 0.2 uA per mV of drop, and near the trip point the mirror and its load give little gain, so STOP rises at the rate the drop falls.
+
 ## Next steps
 
-- A gate reader that trips near 1.2 V, so the turn-off detector is enabled within about 0.2 ns of the close.
-- A STOP stage that swings a few hundred mV into a low-threshold input, so that 10 uA is enough.
-- A pull-up without the series passive-mode device in the turn-off path, with the passive hold moved to LIFT.
+- A turn-off detector with more transconductance per unit of node capacitance, or one that compares the drop against a stored level, since the common-gate device alone sets about 2 ns at 6 mV/ns.
+- A shorter path from the latch to LIFT. DONEB to LIFT takes four stages and the break-before-make inverter.

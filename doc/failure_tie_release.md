@@ -23,7 +23,9 @@ The detector releases too late as the pin falls. In a scratch copy of the compar
 | release detector at about 4x the reference density, with a latch that releases the pin-side tie once the pin falls back below it | -748 mV | VDDA current 224 uA, because the rail-side tie was on at turn-off and the gate charge came from VDDA |
 | sense current through a cascode on VDDA into a low-threshold diode, mirrored against 10 uA | no result | the cascode's cap left the diode below the trip current, so the switch never turned on |
 
-All runs are the comparator bench at tt, schematic.
+| 5 V cascode (gate on VDDA) between the turn-on device and SENSEON, BELOW a 1.8 V inverter | -988 mV (2 um cascode), -765 mV (10 um cascode, low-threshold NMOS in BELOW) | the cascode's body effect left SENSEON below 0.7 V, and the overshoot rose from 0.46 V to 0.78 and 0.54 V. The sense device's drain still had to fall from the pin through the 10 uA sink |
+
+All runs are the comparator bench at tt, schematic, except the cascode, which is the bench's high-drive run alone at a fixed 2.75 V drive.
 
 ## Next step
 

@@ -13,6 +13,14 @@ Doubling the sense device and its sinks did not help (7.7 ns), since the node ca
 
 The sense node now runs into a diode and a 4:1 mirror against a 10 uA load, so its swing is a fraction of a volt and STOP is a current comparison. The scratch deck gives 4.5 ns at tt and 4.8 ns at ss, and the comparator bench reads 3.4 ns at tt and 1.3 ns at ss_cold with its coarser 0.2 ns steps. The 1.5 ns target is not met.
 
+## Second round
+
+- GATEBIAS now carries 1 pF to ground. The turn-off device's gate capacitance had coupled the falling pin into GATEBIAS, which moved the gate with the source and lagged the drop by about 2 ns. A four-times wider front end read 6.40 ns without the filter and 4.22 ns with it.
+- The STOP load is 20 uA, and both latch set devices on STOP are low-threshold NMOS.
+- The pull-up has no series device, which halves the time from LIFT to the gate at 1 V.
+
+The ramp deck (the bench's ramp test alone, 0.05 ns steps, tt) went from 4.87 to 3.42 ns, and the comparator bench now reads 3.27 ns at tt, 2.77 ns at ss_cold and 2.79 ns at ff_hot. The detector itself still takes about 2 ns, since the turn-off device's current changes by only about 0.2 uA per mV of drop (DC sweep of the comparator with the gate held low, tt). Regeneration from STOP through a low-threshold switch, a 10 uA regeneration sink and a 40 uA load each gained less than 0.4 ns, and the 40 uA load raised the minimum threshold from 52 to 65 mV.
+
 ## Next steps
 
 - More current in the decision node while the switch conducts, drawn from the pin rather than VDDA.

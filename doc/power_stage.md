@@ -31,17 +31,21 @@ In the core the selector's rail device, the rail-side tie and the passive-mode g
 A 5 V PMOS reference diode (1 um) on VDDA carries 2.5 uA mirrored from IB. Two 5 V PMOS sense devices have their sources on the pin and share its gate bias:
 
 - The turn-on device (4 um) is biased from a tap 115 mV below the reference gate through a 51 kohm res_high_po_0p35 (a 128 mV tap at tt). This sets the turn-on anticipation. The resistor was a res_xhigh_po_0p35 of the same value, whose model fell into a false state near 100 V in one time step and caused the latched collapse (see the note on the well collapse). Its sink is 10 uA, drawn from the pin only while the device conducts. Its drain (SENSEON) is read by a 5 V inverter (BELOW), and ABOVE is its 1.8 V complement.
-- The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current, both enabled only while the switch is on. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 10 uA load, so STOP rises when the excess falls below about 2.5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 45 to 65 mV (VCTL = 0), and VCTL = 1.8 V raises it to about 270 mV. Below about 0.8 V VCTL has little effect, and the charge per pulse falls from there to the top of the range.
+- The turn-off device (8 um) sinks 17.5 uA plus a VCTL-controlled current (16 um), both enabled with the turn-on command (ON1), so that SENSEOFF has come down from the pin by the time the switch has closed. The excess of the sense current over the sinks runs into a diode and is mirrored 4:1 against a 20 uA load, so STOP rises when the excess falls below about 5 uA. The node stays near one threshold above ground, which shortens the delay against a plain inverter on the sense node. The minimum threshold is about 50 to 60 mV (VCTL = 0). Below about 0.8 V VCTL has little effect, and the charge per pulse falls steeply from there to 1.4 V.
+- GATEBIAS carries 1 pF to ground. Without it the turn-off device's gate capacitance coupled the pin's slope into GATEBIAS, and the turn-off detector lagged the drop by about 2 ns.
 
 ### Latch, SKIP and ACTIVE
 
 ENGAGE is the turn-on detector or the switch already on (gate below about 0.9 V). The switch is commanded on while ENGAGE, ACTIVE and the half-cycle latch allow it. The latch (DONE) is set by STOP while the gate is low, or by SKIP while the switch is not commanded on, and is cleared while the opposite pin AX is above one NMOS threshold. A pulse therefore ends only through the turn-off path, and a skipped half cycle is decided before its turn-on.
 
+Both set devices on STOP are low-threshold NMOS, so STOP needs only about half its swing. A second set input (STOPFAST) is a 5 V inverter on SENSEOFF. When the threshold is above the drop at the close, the sinks pull SENSEOFF down within a few hundred picoseconds, while STOP would still take its 20 uA slope, so STOPFAST sets the latch first.
+
 ### Gate driver and well tie drive
 
-The driver is an inverter from the well to ground: 100 um of 5 V NMOS, and 300 um of 5 V PMOS in series with a 300 um PMOS that is switched off in passive mode. The pull-down is driven from the VDDA predriver (DRIVE). The pull-up's gate (LIFT) swings from 0 V to the well, so the pull-up can be turned off whatever the pin voltage:
+The driver is an inverter from the well to ground: 100 um of 5 V NMOS and 300 um of 5 V PMOS. The pull-down is driven from the VDDA predriver (DRIVE). The pull-up's gate (LIFT) swings from 0 V to the well, so the pull-up can be turned off whatever the pin voltage:
 
-- LIFT is pulled down by 30 um of 5 V NMOS on ON2 in series with 20 um on DRIVEB, so it falls only once DRIVE is low.
+- LIFT is pulled down by 30 um of 5 V NMOS on ON2 in series with 30 um on DRIVEB and 30 um on ACTIVE, so it falls only once DRIVE is low, and never in passive mode. Twice these widths saved about 2 pC on the shortest pulse but added about 5 uA of VDDA current.
+- In passive mode a 2 um PMOS on PASSIVEB holds LIFT at the well, which needs no VDDA. The first cut held the pull-up off with a 300 um PMOS in series, which halved its drive at every turn-off.
 - LIFT is pulled up to the well by 60 um of 5 V PMOS (gate LIFTB) in series with 60 um on ON2, so it rises as soon as ON2 falls, one stage before DRIVE rises.
 - LIFTB is a small cross-coupled half (8 um NMOS from ON1, 2 um PMOS from the well), which holds the pull-up path open while the switch is off with the pin far above the rail.
 
@@ -55,41 +59,42 @@ STROBE is the skip latch's strobe. A 5 V inverter on the pin (2 um NMOS against 
 
 ### Turn-off regeneration
 
-Once STOP starts to rise, an NMOS on STOP steals up to 5 uA from the clamp diode, so the decision completes without waiting for the sensed current to fall further.
+Once STOP starts to rise, a low-threshold NMOS on STOP steals up to 5 uA from the clamp diode, so the decision completes without waiting for the sensed current to fall further. A 5 V cascode with its gate on VDDA keeps the pin's swing on SENSEOFF away from the 1.8 V device.
 
 ## Results
 
-Comparator and ron bench figures are from the schematic, on the cells of this branch. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then at a 3.6 V drive with VCTL at 1.45 V for the shortest pulse. At 1.45 V the pulses still load the tank, so that run's peak is 3.5 to 3.7 V rather than 5 V.
+Comparator and ron bench figures are from the schematic, on the cells of this branch. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| path on-resistance (ohm) | 12.08 | 11.21 | 12.56 |
-| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 120.2 / 117.0 / 92.1 / 71.2 | 118.5 / 119.8 / 98.2 / 77.4 | 120.5 / 112.4 / 84.8 / 64.6 |
-| minimum turn-off threshold (mV) | 47 | 58 | 37 |
-| turn-off delay at 6 mV/ns (ns) | 4.58 | 4.64 | 4.45 |
-| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.224 | 0.185 | 0.176 |
-| turn-on overshoot, VCTL = 1.45 V (V) | 0.454 | 0.513 | 0.426 |
-| shortest pulse, VCTL = 1.45 V (pC) | 249.3 | 253.7 | 243.7 |
-| well margin (mV) | -620 | -672 | -634 |
-| VDDA current, VCTL = 0, per side (uA) | 53.2 | 51.2 | 60.0 |
-| strobe lead before the gate closes, peak 2.2 V / 3.6 V (ns) | 5.03 / 3.56 | 4.15 / 3.34 | 5.26 / 3.19 |
+| path on-resistance (ohm) | RONTT | 11.21 | 12.56 |
+| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.9 / 80.7 / 31.7 / 30.7 | 116.6 / 101.9 / 48.6 / 36.1 | 113.8 / 63.7 / 22.6 / 26.9 |
+| minimum turn-off threshold (mV) | 52 | 60 | 56 |
+| turn-off delay at 6 mV/ns (ns) | 3.27 | 2.77 | 2.79 |
+| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.185 | 0.226 | 0.155 |
+| turn-on overshoot, VCTL = 1.45 V (V) | 0.434 | 0.514 | 0.321 |
+| shortest pulse, VCTL = 1.45 V (pC) | 42.2 | 63.0 | 31.0 |
+| well margin (mV) | -679 | -655 | -647 |
+| VDDA current, VCTL = 0, per side (uA) | 40.6 | 37.8 | 46.5 |
+| strobe lead before the gate closes, peak 2.2 V / 4.5 V (ns) | 4.68 / 3.45 | 4.68 / 3.53 | 5.12 / 3.66 |
 
 The VDDA current per side is half of the bench's VDDA current, which includes the 10 uA bias input of each side.
 
-The whole circuit (rectifier bench, schematic, with the first cut's amplifier and skip blocks) gives:
+The whole circuit (rectifier bench, schematic, this branch) gives:
 
-| Corner, condition | Rail (mV) | Efficiency (%) | Reverse (%) | Quiescent (uA) | Well margin (mV) |
-|---|---|---|---|---|---|
-| tt, 2.6 V, 2 mA | collapse at 7.58 us | | | | |
-| ff_hot, 2.6 V, 2 mA | -27.6 | 79.9 | 0 | 134.0 | -491 |
-| ss_cold, 2.6 V, 2 mA | -23.2 | 80.7 | 0 | 118.9 | -559 |
-| tt, 4.5 V, 0.1 mA | +51.0 | 30.5 | 0.29 | 95.6 | -634 |
-| ff_hot, 4.5 V, 0.1 mA | +46.7 | 27.3 | 0.33 | 109.9 | -614 |
+| Corner, condition | Rail (mV) | Highest rail (V) | Efficiency (%) | Reverse (%) | Quiescent (uA) | Well margin (mV) |
+|---|---|---|---|---|---|---|
+| tt, 2.6 V, 2 mA | +31.6 | 1.901 | 74.0 | 0 | 108.6 | -570 |
+| ss_cold, 2.6 V, 2 mA | +45.7 | 1.881 | 74.9 | 0 | 104.0 | -626 |
+| tt, 4.5 V, 0.1 mA | +48.5 | 2.029 | | 0.96 | 94.5 | -608 |
+| ss_cold, 4.5 V, 0.1 mA | +60.5 | 2.060 | | 0.66 | 87.7 | -621 |
+
+None of these runs settled to the 0.5% leveler spread (0.58 to 6.7%).
 
 ## Open issues
 
-- The rail collapses at tt at 2.6 V and 2 mA (see the note on the well collapse). A higher minimum turn-off threshold removes that trigger but moves the collapse to other corners and defeats the ron bench.
 - The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge (see the note on the tie release).
-- Turn-on is late (0.43 to 0.51 V of overshoot) and the turn-off delay is 4.5 ns against 1.5 ns, so the shortest pulse is set by the turn-off detector, not by the driver.
-- The detectors are still biased through the whole cycle, at 51 to 60 uA a side from VDDA.
+- Turn-on is late (0.32 to 0.51 V of overshoot), and the turn-off delay is 2.8 to 3.3 ns against 1.5 ns. About 2 ns of it is the turn-off detector itself (see the note on the turn-off delay).
+- The shortest pulse is 63 pC at ss_cold against 50 (see the note on the shortest pulse).
+- The detectors are still biased through the whole cycle, at 38 to 47 uA a side from VDDA.
 - The passive start does not reach the 1.45 V it needs (scratch run of the first circuit's core at tt).
