@@ -100,6 +100,38 @@ The 80 kohm tap lowered the overshoot of the pulse deck by about 0.03 V, but the
 
 With the 16 um VCTL sink the charge per pulse falls from 116.9 pC at VCTL = 0 to 35.7 pC at 1.4 V (comparator bench, tt), against 119.0 and 72.3 pC before, so the loop sees about twice the gain over that range.
 
+## Comparator bench
+
+Schematic, before (the tree this round started from) and after:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| turn-off delay (ns) | 4.36 / 3.27 | 4.52 / 2.77 | 4.57 / 2.79 |
+| shortest pulse (pC) | 110.7 / 42.2 | 128.3 / 63.0 | 100.4 / 31.0 |
+| turn-on overshoot (V) | 0.403 / 0.434 | 0.511 / 0.514 | 0.367 / 0.321 |
+| turn-on early, close drop (V) | 0.222 / 0.185 | 0.245 / 0.226 | 0.169 / 0.155 |
+| well margin (mV) | -664 / -679 | -614 / -655 | -710 / -647 |
+
+## Whole circuit
+
+Rectifier bench, schematic, before (the tree this round started from) and after:
+
+| Corner, condition, figure | Before | After |
+|---|---|---|
+| tt, 4.5 V, 0.1 mA, rail (mV) | +88.9 | +48.5 |
+| tt, 4.5 V, 0.1 mA, highest rail (V) | 2.231 | 2.029 |
+| tt, 4.5 V, 0.1 mA, reverse (%) | 1.37 | 0.96 |
+| tt, 4.5 V, 0.1 mA, well margin (mV) | -649 | -608 |
+| ss_cold, 4.5 V, 0.1 mA, rail (mV) | +94.4 | +60.5 |
+| ss_cold, 4.5 V, 0.1 mA, highest rail (V) | 2.300 | 2.060 |
+| tt, 2.6 V, 2 mA, efficiency (%) | 75.8 | 74.0 |
+| tt, 2.6 V, 2 mA, quiescent (uA) | 107.5 | 108.6 |
+| tt, 2.6 V, 2 mA, well margin (mV) | -528 | -570 |
+| ss_cold, 2.6 V, 2 mA, efficiency (%) | 76.6 | 74.9 |
+| ss_cold, 2.6 V, 2 mA, well margin (mV) | -549 | -626 |
+
+None of the 2.6 V runs settled (4.1 to 6.7% leveler spread). The efficiency loss is not the VCTL sink: with the sink back at 8 um the tt run read 74.5% and 110.0 uA, so the quiescent figure also moves by about 1.5 uA between runs that differ only in the loop's state. The start-up bench at tt reads +68.0 mV for the function row (+58.8 mV in the last whole run), 1.959 V for the strong-field rail maximum (2.031 to 2.173 V over the corners before) and -39.9 mV on the start-up grid point (+75.3 to +78.4 mV before).
+
 ## Where the time goes now
 
 Pulse deck at ss_cold with the kept changes, times from the gate falling through 0.9 V:
@@ -110,7 +142,7 @@ Pulse deck at ss_cold with the kept changes, times from the gate falling through
 | STOPFAST high, DONEB low | 0.9 |
 | ON1 low | 1.05 |
 | LIFT low | 1.5 |
-| gate back at 0.9 V | 1.85 |
+| gate back at 0.9 V | 1.9 |
 
 On the ramp deck the detector itself still takes about 2 ns. The turn-off device's current changes by only about 0.2 uA per mV of drop, and near the trip point the mirror and its load give little gain, so STOP rises at the rate the drop falls.
 
