@@ -98,6 +98,8 @@ The four-times front end was slower because its gate capacitance coupled the fal
 
 The 80 kohm tap lowered the overshoot of the pulse deck by about 0.03 V, but the pin above the rail at the close of the low-peak run (drive 2.0 V, VCTL = 0) fell from 0.224 to 0.081 V at tt and from 0.171 to 0.081 V at ff_hot, half the margin of the turn-on early row, so the tap stays at 51 kohm. A 4 um PMOS in STOPFAST gave 60.7 pC at ss_cold (from 63.8), but it raised the minimum threshold at ff_hot from 58 to 67 mV (ramp deck at ff_hot), so it stays at 2 um.
 
+With every kept change the pulse deck reads 53.7 pC at tt and 63.8 pC at ss_cold. Three more trials at ss_cold did not help: a 24 um VCTL sink (63.5 pC, and 54.2 pC at tt), STOPFAST's set device and the ONSENSE device at 4 um (69.2 pC), and an 8 um PMOS in the DRIVEB inverter for an earlier release of LIFT (67.4 pC). The deck moves by a few pC from one pulse to the next, so differences of that size are not significant.
+
 With the 16 um VCTL sink the charge per pulse falls from 116.9 pC at VCTL = 0 to 35.7 pC at 1.4 V (comparator bench, tt), against 119.0 and 72.3 pC before, so the loop sees about twice the gain over that range.
 
 ## Comparator bench

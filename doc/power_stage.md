@@ -67,7 +67,7 @@ Comparator and ron bench figures are from the schematic, on the cells of this br
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| path on-resistance (ohm) | RONTT | 11.21 | 12.56 |
+| path on-resistance (ohm) | 12.08 | 11.21 | 12.56 |
 | charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.9 / 80.7 / 31.7 / 30.7 | 116.6 / 101.9 / 48.6 / 36.1 | 113.8 / 63.7 / 22.6 / 26.9 |
 | minimum turn-off threshold (mV) | 52 | 60 | 56 |
 | turn-off delay at 6 mV/ns (ns) | 3.27 | 2.77 | 2.79 |
