@@ -3,10 +3,10 @@
 * RAIL DIVIDER
 * Units of 60 kohm (8.13 um). Taps at 21/30 of VDDA (ACTIVE rises at
 * 1.29 V) and, once the top three units are shorted, 21/27 (falls at
-* 1.16 V), 14/27 (READY at 1.736 V, the middle of its window) and 8.3/27
+* 1.16 V), 14/27 (READY at 1.736 V, the middle of its window) and 9.8/27
 * (the dropout reference).
-Xstring1 GND droptap GND sky130_fd_pr__res_xhigh_po w=0.35 l=67.6 ; 8.3 units, the dropout reference
-Xstring1b droptap readytap GND sky130_fd_pr__res_xhigh_po w=0.35 l=48.9 ; 6 units, trimmed for the shorting device and pair
+Xstring1 GND droptap GND sky130_fd_pr__res_xhigh_po w=0.35 l=79.7 ; 9.8 units, the dropout reference
+Xstring1b droptap readytap GND sky130_fd_pr__res_xhigh_po w=0.35 l=36.8 ; 4.5 units, trimmed for the shorting device and pair
 Xstring2 readytap activetap GND sky130_fd_pr__res_xhigh_po w=0.35 l=56.9 ; 7 units
 Xstring3 activetap shortable GND sky130_fd_pr__res_xhigh_po w=0.35 l=48.8 ; 6 units
 Xstring4 shortable VDDA GND sky130_fd_pr__res_xhigh_po w=0.35 l=24.4 ; 3 units, shorted while active
@@ -52,10 +52,7 @@ Xdonen DONE timer GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd
 
 * OVERDRIVE DETECTOR
 * Each pin is divided by three, with capacitors across the resistors so that
-* the tap follows the 13.56 MHz peak. Both taps face 8.3/27 of VDDA in one
-* pair, so the higher pin takes the tail near its peak. While the pins still
-* peak about 0.23 V above the reference, each half cycle charges SEEN; once
-* they stop, the sink discharges it within about 1.5 us and DROPOUT rises.
+* the tap follows the 13.56 MHz peak.
 Xdividepa ACP tapp GND sky130_fd_pr__res_xhigh_po w=0.35 l=272 ; 2 Mohm, drawn from the tank
 Xdividepb tapp GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=136 ; 1 Mohm
 Xspeedpa ACP tapp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, the same time constant as the resistors
@@ -64,14 +61,45 @@ Xdividena ACN tapn GND sky130_fd_pr__res_xhigh_po w=0.35 l=272
 Xdividenb tapn GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=136
 Xspeedna ACN tapn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xspeednb tapn GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xpeakp peakdrain tapp droptail GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpeakn peakdrain tapn droptail GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpeakref VDDA droptap droptail GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; both pin devices together
-Xpeaktail droptail NB GND GND sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit
-Xpeakdiode peakdrain peakdrain VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpeakcopy SEEN peakdrain VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the diode
-Xseencap SEEN GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
-Xseensink SEEN NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eighth unit
+
+* PEAK HOLD AND REFERENCE
+* Both taps drive followers onto one hold node, which keeps the higher pin's
+* peak less a gate voltage. The reference follower runs at five times the
+* hold's sink, about the mean current of a follower that conducts only near
+* the top of a sine, so the two gate voltages cancel at every corner.
+* Low-threshold devices keep both nodes clear of ground at ss_cold.
+Xholdp VDDA tapp peakhold GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate on the tap
+Xholdn VDDA tapn peakhold GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xholdcap peakhold GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, 6 mV droop a half cycle
+Xholdsink peakhold NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteenth unit, follows a 20 mV/us fall
+Xholdref VDDA droptap refhold GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the hold followers
+Xrefsink1 refhold NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; five copies of the hold sink
+Xrefsink2 refhold NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrefsink3 refhold NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrefsink4 refhold NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrefsink5 refhold NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PEAK COMPARATOR
+Xpeakbias pbias NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eighth unit
+Xpeakdiode pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpeaktail peaktail pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eighth unit
+Xpeakhigh peakmirror peakhold peaktail VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PMOS, the inputs sit near 0.1 V at ss_cold
+Xpeaklow peakout refhold peaktail VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpeakmirror peakmirror peakmirror GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpeakload peakout peakmirror GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOST TIMER
+* The lost node charges at 16 nA while no peak is seen and discharges at
+* 62 nA once one is, so DROPOUT rises about 1.5 us after the peak has fallen
+* and falls about 2 us after it returns. The late release lets the skip hold
+* walk VCTL up before SOFT falls. A release at the first high peak let the
+* rail reach 1.99 V at 2.4 V and 2 mA (rectifier, tt).
+Xlostn lost peakout lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xlostsink lostsink NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteenth unit
+Xlostp lost pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of the sink
+Xlostcap lost GND sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF
+Xseenp SEEN lost VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long, LOST moves slowly
+Xseenn SEEN lost GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DROPOUT WHILE ACTIVE AND NOT SEEN
 * The SEEN inputs are long to limit crossover current on the slow edge.

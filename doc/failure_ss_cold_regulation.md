@@ -55,4 +55,30 @@ With the skip change above, the start-up run at ss_cold stays between 1.665 and 
 
 DROPOUT keeps returning by itself. While VCTL sits at its lower clamp, each switch conducts until its current nearly stops, so the pins peak only the switch drop above the rail. SEEN then decays and DROPOUT rises, which holds VCTL at the lower clamp in turn. Only skipped half cycles let the pins ring above the trip level and clear it. At tt the same run shows no DROPOUT after READY, and the rail still limit-cycles between 1.705 and 1.843 V (-61.0 mV), so DROPOUT adds to a sag that the skip latch and amplifier already make.
 
-This part is ours and was not resolved. A lower trip at ss_cold would help, but the trials on the trip current recorded in Overdrive detector tripping early broke other corners. DROPOUT could also be blocked while the rail is above regulation, but the overdrive bench holds the rail at 1.8 V, so that would need the bench and its row read again.
+The counting detector needed the pins about 0.26 V above the rail at ss_cold, which is why it tripped during regulation. It was replaced by the peak-hold detector described in Overdrive detector tripping early, which trips 145 to 149 mV above the rail at the three corners.
+
+### With the peak-hold detector
+
+We saved DROPOUT, SEEN, SOFT, ACTIVE, VCTL, SKIP, FB and the two hold nodes in a scratch copy of the rectifier bench (`signoff sim`, schematic, `--samples 0`, 2.4 V and 2 mA):
+
+| Corner | Rail offset, mV (before, after) | rail_max, V (before, after) | quiescent, uA (before, after) |
+|---|---|---|---|
+| ss_cold | -224.3, +60.4 | 1.896, 1.902 | 105.9, 106.4 |
+| tt | +30.9, +32.2 | 1.907, 1.899 | 107.6, 108.3 |
+
+At ss_cold DROPOUT is high only during the first 2 us, while the tank builds up after the uic start, and stays low from then on. The rail runs between 1.78 and 1.88 V with no skipped half cycle, and the hold leads the reference by 14 to 146 mV. The least lead (5.5 us) came while VCTL was between 0.93 and 1.08 V. The headroom row still misses, now on the high side. In the last 4 us VCTL swings between 0.83 and 1.37 V while the rail averages about 1.84 V, which looks like the loop ringing that the stability row reports at ss_cold (71.2%) rather than anything in the detector.
+
+Attempts on headroom (rectifier, ss_cold, 2.4 V, 2 mA, `signoff sim`, schematic):
+
+| Detector | Rail offset, mV | rail_max, V |
+|---|---|---|
+| counting detector, 8.3/27 (last whole run) | -224.3 | 1.896 |
+| peak-hold, 9.6/27, no timer, READY tap 1% high | +47.9 | 2.021 |
+| peak-hold, 9.8/27, 1.5 us before DROPOUT rises, instant release | +42.7 | 2.016 |
+| peak-hold, 9.8/27, 1.5 us before DROPOUT rises, slow release (committed) | +60.4 | 1.902 |
+
+The hazard behind the lock is still there in weaker form. With VCTL at its lower clamp the pins only spike 0.05 to 0.16 V above the rail for 1 to 2 ns and then sit about 0.05 V above it (rectifier, ss_cold, 2.4 V, 2 mA, at 0.8 us), so any detector on the pin peaks reads dropout there. The new detector releases as soon as skipped half cycles or an early turn-off let the pins ring up, and the timers keep it from following short dips.
+
+## Rail at 4.5 V and 2 mA
+
+In the last whole sign-off run the rail read -337 mV at ss_cold, 4.5 V and 2 mA. With the peak-hold detector (the version with the instant release) the same run reads -337.5 mV (rectifier, ss_cold, 4.5 V, 2 mA, `signoff sim`, schematic, probes saved). Neither DROPOUT nor ACTIVE takes part. DROPOUT is low from 1 us on, and ACTIVE never falls, since the rail stays above 1.40 V. The sag comes from SKIP. From 7.00 to 7.40 us SKIP stays high while FB falls from 0.92 to 0.71 V (VREF 0.88 to 0.90 V), and the rail falls from 1.87 to 1.46 V while the idle pins ring up to 5.66 V. The same happens about every 1.2 us. This is the skip latch holding its decision, as in Skip latch stops deciding below about 1.75 V, and it is not in the start-up cell. A deeper sag below the 1.16 V fall level would drop the circuit to passive mode, as in the whole run.
