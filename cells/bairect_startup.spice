@@ -98,7 +98,7 @@ Xlostn lost peakout lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0
 Xlostsink lostsink NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteenth unit
 Xlostp lost pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of the sink
 Xlostcap lost GND sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF
-Xseenp SEEN lost VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long, LOST moves slowly
+Xseenp SEEN lost VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long, the lost node moves slowly
 Xseenn SEEN lost GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DROPOUT WHILE ACTIVE AND NOT SEEN

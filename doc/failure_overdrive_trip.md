@@ -35,16 +35,42 @@ The counting pair and SEEN's charge pump were replaced by a detector that compar
 
 The sum of the two bottom segments of the string is unchanged, so the READY tap did not move.
 
-Standard followers (nfet_01v8) left both nodes within 40 mV of ground at ss_cold, where the sinks ran out of headroom, and the hold moved only 0.16 V per volt of pin instead of a third. The lvt devices raise both nodes to about 0.1 V at ss_cold and 0.2 V at ff_hot. A 0.1 pF capacitor on the comparator output made it slew-limited, and the detector then tripped 6 us after the crossing, so it was removed.
+Standard followers (nfet_01v8) left both nodes within about 0.1 V of ground at ss_cold, where the sinks ran out of headroom, and the hold moved only about 0.2 V per volt of pin instead of a third. The lvt devices raise both nodes to about 0.1 V at ss_cold and 0.2 V at ff_hot. A 0.1 pF capacitor on the comparator output made it slew-limited, and the detector then tripped 6 us after the crossing, so it was removed.
 
 | Figure (overdrive bench, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip above the rail, mV | 145.1 | 147.3 | 149.0 |
-| release above the rail, mV | 259.6 | 278.5 | 249.2 |
-| highest DROPOUT at a 2.4 V peak, V | 1.8e-7 | 4.4e-7 | 3.0e-7 |
-| VCTL held in dropout, V | 0.349 | 0.304 | 0.409 |
-| detector current, uA | 3.52 | 3.20 | 4.10 |
+| trip above the rail, mV | 145.1 | 147.5 | 149.0 |
+| release above the rail, mV | 259.6 | 279.0 | 249.2 |
+| highest DROPOUT at a 2.4 V peak, V | 1.8e-7 | 1.8e-7 | 3.0e-7 |
+| VCTL held in dropout, V | 0.349 | 0.279 | 0.409 |
+| detector current, uA | 3.52 | 3.18 | 4.10 |
 
-The ss_cold column comes from a copy of the bench's run deck with the final cell (same conditions), and the other two from `signoff sim`. The hold and the reference cross at a peak of about 1.975 V at tt and ss_cold, and the timer takes the trip about 30 mV lower on the 20 mV/us ramp. The release is late by the same timer and by the rising peak. Mismatch has not been run. Note that an offset at the taps counts three times at the pins.
+Every column is from `signoff sim` with `--samples 0`. The counting detector read 174.9, 260.3 and 175.4 mV there. The hold and the reference cross at a peak of about 1.975 V at tt and ss_cold, and the timer takes the trip about 30 mV lower on the 20 mV/us ramp. The release is late by the same timer and by the rising peak. Mismatch has not been run. Note that an offset at the taps counts three times at the pins.
 
 Without the timer (lost node discharged at once, no capacitor) the trip read 128 mV at ss_cold, 126 mV at tt and 124 mV at ff_hot, with the reference at 9.6/27 (copies of the bench's run deck). That version released at the first high peak, which let the rail reach 1.99 V at tt and 2.02 V at ss_cold at 2.4 V and 2 mA (rectifier, `signoff sim`), against 1.91 and 1.90 V before, so the release was slowed and the reference raised to keep the trip near 150 mV.
+
+## Other rows with the peak-hold detector
+
+The start-up bench at tt (`signoff sim`, schematic, `--samples 0`, all of its conditions) moved little:
+
+| Row | Before (last whole run) | After |
+|---|---|---|
+| startup, us | 3.370 | 3.298 |
+| startup_rail_max, V | 1.918 | 1.916 |
+| startup_onset_peak, V | 3.551 | 3.551 |
+| startup_rising, V/us | 0.234 | 0.255 |
+| function_tt, mV | +58.8 | +57.3 |
+| startup_grid, mV | +75.3 | +78.6 |
+| startup_strong_rail_max, V | 2.097 | 2.063 |
+| startup_ready_load, mV | -53.3 | -52.0 |
+
+The handover and READY rows did not move (detector bench, `signoff sim`, schematic, `--samples 0`):
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| handover_level, V | 1.292 | 1.325 | 1.254 |
+| handover_hysteresis, mV | 125.2 | 125.4 | 118.8 |
+| handover_delay, us | 0.0095 | 0.0154 | 0.0070 |
+| ready_level, V | 1.736 | 1.735 | 1.736 |
+
+The last whole run read the same to within 0.6 mV. The quiescent figure at tt, 2.4 V and 2 mA reads 108.3 uA against 107.6 uA before (rectifier, `signoff sim`), inside the 110 uA limit. It read 106.3 to 108.3 uA across the detector versions tried at that point, as the loop settled differently, so the detector's own share is better read on the overdrive bench. There it draws 3.52 uA at tt against 3.18 uA before, and 3.18 uA at ss_cold against 2.85 uA (overdrive, `signoff sim`). The passive rail at tt moved from 1.3601 to 1.3597 V (passive, tt, `signoff sim`), which leaves its margin to the rising level at 68.0 mV.

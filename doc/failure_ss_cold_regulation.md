@@ -65,6 +65,7 @@ We saved DROPOUT, SEEN, SOFT, ACTIVE, VCTL, SKIP, FB and the two hold nodes in a
 |---|---|---|---|
 | ss_cold | -224.3, +60.4 | 1.896, 1.902 | 105.9, 106.4 |
 | tt | +30.9, +32.2 | 1.907, 1.899 | 107.6, 108.3 |
+| ff_hot | +14.2, +12.1 | 1.887, 1.875 | 117.8, 118.4 |
 
 At ss_cold DROPOUT is high only during the first 2 us, while the tank builds up after the uic start, and stays low from then on. The rail runs between 1.78 and 1.88 V with no skipped half cycle, and the hold leads the reference by 14 to 146 mV. The least lead (5.5 us) came while VCTL was between 0.93 and 1.08 V. The headroom row still misses, now on the high side. In the last 4 us VCTL swings between 0.83 and 1.37 V while the rail averages about 1.84 V, which looks like the loop ringing that the stability row reports at ss_cold (71.2%) rather than anything in the detector.
 
@@ -77,8 +78,8 @@ Attempts on headroom (rectifier, ss_cold, 2.4 V, 2 mA, `signoff sim`, schematic)
 | peak-hold, 9.8/27, 1.5 us before DROPOUT rises, instant release | +42.7 | 2.016 |
 | peak-hold, 9.8/27, 1.5 us before DROPOUT rises, slow release (committed) | +60.4 | 1.902 |
 
-The hazard behind the lock is still there in weaker form. With VCTL at its lower clamp the pins only spike 0.05 to 0.16 V above the rail for 1 to 2 ns and then sit about 0.05 V above it (rectifier, ss_cold, 2.4 V, 2 mA, at 0.8 us), so any detector on the pin peaks reads dropout there. The new detector releases as soon as skipped half cycles or an early turn-off let the pins ring up, and the timers keep it from following short dips.
+The hazard behind the lock is still there in weaker form. With VCTL at its lower clamp the pins only spike 0.05 to 0.16 V above the rail for 1 to 2 ns and then sit about 0.05 V above it (rectifier, ss_cold, 2.4 V, 2 mA, at 0.8 us), so any detector on the pin peaks reads dropout there. The new detector releases about 2 us after skipped half cycles or an early turn-off let the pins ring up, and it ignores dips shorter than its 1.5 us delay.
 
 ## Rail at 4.5 V and 2 mA
 
-In the last whole sign-off run the rail read -337 mV at ss_cold, 4.5 V and 2 mA. With the peak-hold detector (the version with the instant release) the same run reads -337.5 mV (rectifier, ss_cold, 4.5 V, 2 mA, `signoff sim`, schematic, probes saved). Neither DROPOUT nor ACTIVE takes part. DROPOUT is low from 1 us on, and ACTIVE never falls, since the rail stays above 1.40 V. The sag comes from SKIP. From 7.00 to 7.40 us SKIP stays high while FB falls from 0.92 to 0.71 V (VREF 0.88 to 0.90 V), and the rail falls from 1.87 to 1.46 V while the idle pins ring up to 5.66 V. The same happens about every 1.2 us. This is the skip latch holding its decision, as in Skip latch stops deciding below about 1.75 V, and it is not in the start-up cell. A deeper sag below the 1.16 V fall level would drop the circuit to passive mode, as in the whole run.
+In the last whole sign-off run the rail read -337 mV at ss_cold, 4.5 V and 2 mA. With the peak-hold detector (the version with the instant release) the same run reads -337.5 mV (rectifier, ss_cold, 4.5 V, 2 mA, `signoff sim`, schematic, probes saved). Neither DROPOUT nor ACTIVE takes part. DROPOUT is low from 1 us on, and ACTIVE never falls, since the rail stays above 1.40 V. The sag comes from SKIP. From 7.00 to 7.40 us SKIP stays high while FB falls from 0.92 to 0.71 V (VREF 0.9 V), and the rail falls from 1.87 to 1.46 V while the idle pins ring up to 5.66 V. The same happens every 1 to 1.5 us. This is the skip latch holding its decision, as in Skip latch stops deciding below about 1.75 V, and it is not in the start-up cell. A deeper sag below the 1.16 V fall level would drop the circuit to passive mode, as in the whole run.
