@@ -6,8 +6,16 @@ The startup bench steps the load to 2 mA when READY rises, at a 2.6 V tank peak,
 
 ## What was tried
 
-The counting overdrive detector was the first suspect, because at ss_cold it read dropout during regulation and held VCTL at its lower clamp. It was replaced by the peak-hold detector (see Overdrive detector tripping early). The row then read -52.0 mV at tt against -53.3 mV before (startup, tt, 2.6 V, 2 mA at READY, `signoff sim`, schematic, `--samples 0`), so the detector is not what holds the rail low at tt.
+The counting overdrive detector was the first suspect, because at ss_cold it read dropout during regulation and held VCTL at its lower clamp. It was replaced by the peak-hold detector (see Overdrive detector tripping early). The row then read as follows (startup, 2.6 V, 2 mA at READY, `signoff sim`, schematic, `--samples 0`):
+
+| Corner | Before (last whole run), mV | After, mV |
+|---|---|---|
+| tt | -53.3 | -52.0 |
+| ss_cold | -41.9 | -43.4 |
+| ff_hot | -59.0 | -61.7 |
+
+The figures moved by 3 mV at most, so the detector is not what holds the rail low.
 
 ## Status
 
-Not fixed. The pending list puts the miss down to a slow recovery while VCTL has little authority, which was not traced here. ss_cold and ff_hot have not been run with the new detector.
+Not fixed. The pending list puts the miss down to a slow recovery while VCTL has little authority, which was not traced here.
