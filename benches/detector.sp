@@ -18,7 +18,7 @@ Vcomparatorn ICN 0 0.7
 * DETECTOR UNDER TEST
 Vtankp ACP 0 {vdd}
 Vtankn ACN 0 0
-Xstartup detectorsupply 0 ACP ACN VREF ACTIVE READY SOFT NB bairect_startup
+Xstartup detectorsupply 0 ACP ACN VREF ACTIVE READY SOFT NB SKIP bairect_startup
 
 * LOAD: AMPLIFIER WITH ITS PAIR AND DIVIDER, SKIP LATCH WITHOUT STROBES,
 * COMPARATOR INPUTS

@@ -28,7 +28,7 @@ Cpinp ACP 0 3p
 Cpinn ACN 0 3p
 
 * DETECTOR UNDER TEST
-Xstartup detectorsupply 0 ACP ACN VREF ACTIVE READY SOFT NB bairect_startup
+Xstartup detectorsupply 0 ACP ACN VREF ACTIVE READY SOFT NB SKIP bairect_startup
 
 * LOAD: AMPLIFIER WITH ITS PAIR AND DIVIDER, SKIP LATCH WITHOUT STROBES
 Xdivider VDDA FB 0 bairect_divider

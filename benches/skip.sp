@@ -75,7 +75,11 @@ save v(rail) v(FB) v(SKIP) v(VDDA) v(STROBEP) v(STROBEN) i(Vskip)
 if sample > 0
   stop when time > 10u when v(SKIP) > $&half_supply
 end
-tran 1n 33.4u
+* The latch decides within a fraction of a ns after each strobe and resets
+* about 7 ns later, away from any source breakpoint. With the default step
+* limit of 1 ns the threshold moved by up to 5 mV and the edge count by tens,
+* so both transients are limited to 0.1 ns.
+tran 1n 33.4u 0 0.1n
 meas tran skip_supply find v(VDDA) at=1u
 let half = skip_supply / 2
 meas tran skip_tap find v(FB) at=9.9u
@@ -109,7 +113,7 @@ if sample = 0
   alter @Venable[pwl] = [ 0 1 5.997u 1 5.998u 0 7.030u 0 7.031u 1 7.989u 1 7.990u 0 9.021u 0 9.022u 1 12u 1 ]
   alter @Vactive[pwl] = [ 0 $&skip_supply 11u $&skip_supply 11.001u 0 12u 0 12.001u $&skip_supply ]
   alter @Vrange[pwl] = [ 0 $&skip_supply 12u $&skip_supply 12.001u 0 ]
-  tran 0.1n 13u 0 0.5n
+  tran 0.1n 13u 0 0.1n
   meas tran skip_on_p when v(STROBEP)=$half_v rise=1 from=7.02u
   meas tran skip_on_n when v(STROBEN)=$half_v rise=1 from=7.02u
   meas tran skip_on when v(SKIP)=$half_v rise=1 from=7.02u

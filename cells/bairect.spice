@@ -2,7 +2,7 @@
 Xcore ACP ACN VOUT VDDA GND VCTL SKIP ACTIVE ICP ICN FB VREF PD1 PD2 PTAIL STROBEP STROBEN bairect_core
 Xamp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE bairect_amp
 Xskip VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE SKIPRANGE bairect_skip
-Xstartup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB bairect_startup
+Xstartup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB SKIP bairect_startup
 Xdivider VDDA FB GND bairect_divider
 Xbias IBIAS VDDA GND NB ICP ICN bairect_bias
 

@@ -5,7 +5,7 @@
 * regulation point share the pair's offset. The VREF-side copy is wider by
 * the skip level above regulation.
 Xcopya feeda PD1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; diode geometry
-Xcopyb feedb PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.3 l=4 ad=2.41 as=2.41 pd=16.76 ps=16.76 ; 4% wider, about 1.2 mV at FB
+Xcopyb feedb PD2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.15 l=4 ad=2.36 as=2.36 pd=16.88 ps=16.88 ; 2% wider, about 0.6 mV at FB before the latch's own 0.6 to 1.5 mV
 
 * The latch kicks both preamplifier outputs by tens of mV at every strobe.
 * Through the copies' drain overlap that reached PD1 and PD2, the adaptive

@@ -1,4 +1,4 @@
-.subckt bairect_startup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB
+.subckt bairect_startup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB SKIP
 
 * RAIL DIVIDER
 * Units of 60 kohm (8.13 um). Taps at 21/30 of VDDA (ACTIVE rises at
@@ -95,6 +95,11 @@ Xpeakload peakout peakmirror GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=
 * walk VCTL up before SOFT falls. A release at the first high peak let the
 * rail reach 1.99 V at 2.4 V and 2 mA (rectifier, tt).
 Xlostn lost peakout lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A skipped half cycle shows that the field holds the rail above regulation,
+* so it counts as a peak seen. Without it, a start with SEEN low held VCTL at
+* its lower clamp, where the pins no longer peak above the trip, and the rail
+* sat about 90 mV low on skips alone.
+Xlostskip lost SKIP lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xlostsink lostsink NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteenth unit
 Xlostp lost pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of the sink
 Xlostcap lost GND sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF
