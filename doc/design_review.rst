@@ -382,6 +382,84 @@ In the same whole run the earlier findings stand as follows:
 - V3: ``make passive-rail`` on this circuit gives 68.4 mV of margin at tt
   and 0.5 mV at ss_cold against 150, listed.
 
+Review of the faster comparator and the peak-hold detector
+----------------------------------------------------------
+
+The circuit of the previous section was read again at the rows it still
+missed, from ``signoff sim`` runs with internal nodes saved and from scratch
+copies of their decks. Findings J1 to J7 came up that way. The figures in
+the Covered by column are from the whole run that the README reports, unless
+a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The turn-off detector was enabled only once the gate read low, STOP
+       was charged by 10 uA, and the pull-up ran through its passive-mode
+       series device, so a pulse lasted at least 4.4 ns after the close.
+     - major
+     - Detector enabled with the turn-on command, a faster STOP stage and
+       fast latch input, pull-up without the series device, passive hold on
+       LIFT, wider VCTL sink (``doc/failure_shortest_pulse.md``).
+     - Rows ``shortest_pulse``, ``turnoff_delay``, ``turnon_overshoot``,
+       ``rail_max``.
+   * - J2
+     - The charge-counting overdrive detector tripped 260 mV above the rail
+       at ss_cold and read dropout during regulation there.
+     - major
+     - Peak hold on the pin taps against a matched reference follower, with
+       a slow release (``doc/failure_overdrive_trip.md``).
+     - Rows ``overdrive_trip``, ``overdrive_clear``, ``overdrive_hold`` and
+       ``headroom`` at ss_cold.
+   * - J3
+     - A preset start with SEEN low held VCTL at its lower clamp, where the
+       pins no longer peak above the trip, so 4 of 20 mismatch samples sat
+       77 to 93 mV low on skips alone.
+     - major
+     - A skipped half cycle counts as a peak seen
+       (``doc/failure_dropout_lock.md``).
+     - Row ``rail_sigma``. Sample 3 read -88.7 mV before and +17.8 mV after
+       (mismatch bench, tt, 2.6 V, 1 mA).
+   * - J4
+     - The skip bench's ramp ran with steps of up to 1 ns, and its
+       threshold and edge count depended on the step (ff_hot: -2.39 mV at
+       1 ns, 2.89 mV at 0.05 ns).
+     - major (testbench)
+     - Both transients limited to 0.1 ns, and the skip level lowered by
+       about 0.6 mV (``doc/failure_skip_bench_timestep.md``).
+     - Rows ``skip_threshold``, ``skip_clean``, ``skip_delay``,
+       ``skip_offset_sigma``.
+   * - J5
+     - The mismatch run is read 12 us after a preset start, while the
+       amplifier's integrator still settles with a time constant of about
+       10 us (+20.6 mV at 12 us, -2.5 mV at 40 us, tt, 2.6 V, 1 mA).
+     - major (testbench)
+     - Not fixed. Presets of the slow nodes change what a sample measures,
+       and a settled run costs about 130 CPU-minutes more
+       (``doc/failure_mismatch_settling.md``).
+     - Row ``rail_sigma``, whose figure is the spread of that transient,
+       listed.
+   * - J6
+     - The typed drives were found on the first circuit, so the mismatch
+       runs typed for a 2.6 V peak sat near 2.19 V.
+     - major (testbench)
+     - ``make drives`` rerun on this circuit.
+     - Every run with a typed drive (mismatch, start-up, load step, line).
+   * - J7
+     - At ss_cold, 4.5 V and 2 mA SKIP stayed high for about 0.4 us while FB
+       fell from 0.92 to 0.71 V, and the rail sagged to 1.46 V every 1 to
+       1.5 us.
+     - major
+     - Not traced.
+     - Row ``rail`` at ss_cold, 4.5 V and 2 mA, listed.
+
 Findings during the first cut
 -----------------------------
 
