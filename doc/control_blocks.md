@@ -104,7 +104,7 @@ The bench drives the rail through the divider and runs the amplifier with its pa
 
 ## Start-up and overdrive detector
 
-A string of 30 units of 60 kohm divides VDDA. The handover comparator compares the tap at 21/30 with VREF, so ACTIVE rises at 1.29 V. A PMOS shorts the top three units while active, which moves the tap to 21/27 and the fall to 1.16 V. A second comparator on the 14/27 tap says the rail is good above 1.736 V, the middle of the READY window (1.71 to 1.76 V). The bottom segment is 2% longer than 14 units, to take up the shorting device's resistance, and is split at 8.3/27 for the dropout reference.
+A string of 30 units of 60 kohm divides VDDA. The handover comparator compares the tap at 21/30 with VREF, so ACTIVE rises at 1.29 V. A PMOS shorts the top three units while active, which moves the tap to 21/27 and the fall to 1.16 V. A second comparator on the 14/27 tap says the rail is good above 1.736 V, the middle of the READY window (1.71 to 1.76 V). The bottom segment is 2% longer than 14 units, to take up the shorting device's resistance, and is split at 9.8/27 for the dropout reference.
 
 The handover comparator has a resistor load and drains its VREF side to VDDA, so its decision node sits at VDDA with any supply below the threshold and ACTIVE stays low from 0 V. The rail-good comparator has a PMOS mirror load instead, and its gain stage is two load units at the tail current, so it trips at balance at every corner. Its mirror collapses at low supply, which is harmless because READY also needs DONE, and DONE is low while passive.
 
@@ -143,20 +143,21 @@ At tt and ss_cold the rail is below the falling level, so the circuit is passive
 
 ### Overdrive
 
-In dropout the rail sits near the tank peak, and the detector then holds VCTL at the minimum turn-off threshold. Each tank pin is divided by three (2 and 1 Mohm of poly, with 50 and 100 fF across them so that the tap follows the 13.56 MHz peak). Both taps face the 8.3/27 tap of the string in one NMOS pair of 0.25 uA, so the higher pin takes the tail near its peak. While the pins peak about 0.23 V above the reference, a PMOS copy charges SEEN (0.2 pF) at every half cycle, against a sink of 0.125 uA. Once they stop, SEEN falls within about 1.5 us and DROPOUT rises. While ACTIVE and DROPOUT are high, SOFT is high, so the amplifier's soft-start push holds VCTL at its lower clamp, and the clamp keeps the integrator from winding up.
+In dropout the rail sits near the tank peak, and the detector then holds VCTL at the minimum turn-off threshold. Each tank pin is divided by three (2 and 1 Mohm of poly, with 50 and 100 fF across them so that the tap follows the 13.56 MHz peak). Both taps drive low-threshold NMOS followers onto one 0.4 pF hold node with a 62 nA sink, so the node keeps the higher pin's peak less a gate voltage and droops about 6 mV a half cycle. The 9.8/27 tap of the string drives a matched follower at five times the hold's sink, about the mean current of a follower that conducts only near the top of a sine, so the two gate voltages cancel at every corner. A PMOS pair compares the hold with the reference.
+
+While the hold is below the reference a 16 nA source charges a 40 fF timer node, and once a peak is seen again a 62 nA sink empties it. DROPOUT therefore rises about 1.5 us after the peaks have fallen and clears about 2 us after they return. The slow release lets the skip hold walk VCTL up before SOFT falls; a release at the first high peak let the rail reach 1.99 V at 2.4 V and 2 mA (rectifier, tt). A skipped half cycle also empties the timer, since it shows that the field holds the rail above regulation (see the note on dropout held while regulated). While ACTIVE and DROPOUT are high, SOFT is high, so the amplifier's soft-start push holds VCTL at its lower clamp, and the clamp keeps the integrator from winding up.
 
 | Figure (overdrive bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip, tank peak above the rail, mV | 175 | 260 | 175 |
-| release, tank peak above the rail, mV | 413 | 544 | 394 |
-| highest DROPOUT at a 2.4 V peak, mV | 0.07 | 0.05 | 0.08 |
-| VCTL before the trip, V | 0.441 | 0.291 | 0.647 |
-| VCTL held in dropout, V | 0.312 | 0.244 | 0.366 |
-| detector supply current at a 2.4 V peak, uA | 3.18 | 2.85 | 3.75 |
+| trip, tank peak above the rail, mV | 145.1 | 147.5 | 149.0 |
+| highest DROPOUT at a 2.4 V peak, V | about 1e-7 | about 1e-7 | about 1e-7 |
+| VCTL held in dropout, V | 0.349 | 0.279 | 0.409 |
 
-The overdrive bench holds VDDA at 1.8 V and drives each pin with one half of a sine at 13.56 MHz through 300 ohm into 3 pF. The peak holds at 2.4 V, falls at 20 mV/us from 2.2 to 1.9 V and comes back to 2.4 V. VREF sits 20 mV below the tap, so the amplifier (with its pair, divider and the skip latch) pulls VCTL upwards against the detector. The trip and release levels are the tank peak less the rail where DROPOUT crosses half of VDDA, and the held VCTL is read at the end of the 1.9 V hold.
+These figures are from `signoff sim` runs of the overdrive bench before the skip path into the timer was added. The bench gives its skip latch no strobes, so SKIP stays low there and the path does not act.
 
-The release lies 0.22 to 0.28 V above the trip, because SEEN has to recharge through the pulses near each peak and the peak is still rising meanwhile. Note that the push holds VCTL 30 to 60 mV below the amplifier's own lower clamp (amp bench), since the clamp device has to carry the 4 uA push. At ss_cold the trip is 260 mV above the rail, 10 mV outside the limit. Moving the reference from 8.6/27 to 8.3/27 lowered the trip by 45 mV at tt but only by 13 mV at ss_cold, which suggests that the detection itself, not the reference, sets it there.
+The overdrive bench holds VDDA at 1.8 V and drives each pin with one half of a sine at 13.56 MHz through 300 ohm into 3 pF. The peak holds at 2.4 V, falls at 20 mV/us from 2.2 to 1.9 V and comes back to 2.4 V. VREF sits 20 mV below the tap, so the amplifier (with its pair, divider and the skip latch) pulls VCTL upwards against the detector. The trip level is the tank peak less the rail where DROPOUT crosses half of VDDA, and the held VCTL is read at the end of the 1.9 V hold.
+
+With VCTL at its lower clamp the pins spike only 0.05 to 0.16 V above the rail, so any detector on the pin peak reads dropout there. In regulation at ss_cold the hold led the reference by as little as 14 mV (rectifier, ss_cold, 2.4 V, 2 mA).
 
 ## Feedback divider
 
@@ -187,7 +188,7 @@ IBIAS feeds a unit diode whose gate is NB, through 37 kohm of poly so that kicks
 |---|---|---|
 | amplifier | 11.2 | amp bench, tt |
 | skip latch, strobes at 13.56 MHz | 6.85 | skip bench, tt |
-| start-up and overdrive detector | 3.18 | overdrive bench, tt |
+| start-up and overdrive detector | 3.52 | overdrive bench, tt |
 | divider | 2.00 | divider bench, tt |
 | bias tree, own | 2.01 | amp bench, tt |
 | ICP plus ICN | 20.7 | amp bench, tt |
