@@ -408,16 +408,19 @@ a bench is named.
      - Detector enabled with the turn-on command, a faster STOP stage and
        fast latch input, pull-up without the series device, passive hold on
        LIFT, wider VCTL sink (``doc/failure_shortest_pulse.md``).
-     - Rows ``shortest_pulse``, ``turnoff_delay``, ``turnon_overshoot``,
-       ``rail_max``.
+     - Row ``shortest_pulse``: 31.0 and 42.2 pC at ff_hot and tt (met),
+       63.0 pC at ss_cold (listed), against 100 to 128 pC before. Rows
+       ``turnoff_delay`` (2.77 to 3.27 ns), ``turnon_overshoot`` and
+       ``rail_max`` (2.10 V at ss_cold) still missed, listed.
    * - J2
      - The charge-counting overdrive detector tripped 260 mV above the rail
        at ss_cold and read dropout during regulation there.
      - major
      - Peak hold on the pin taps against a matched reference follower, with
        a slow release (``doc/failure_overdrive_trip.md``).
-     - Rows ``overdrive_trip``, ``overdrive_clear``, ``overdrive_hold`` and
-       ``headroom`` at ss_cold.
+     - Row ``overdrive_trip``: 144.9 to 148.9 mV (met, 260 mV at ss_cold
+       before). ``overdrive_clear`` and ``overdrive_hold`` met. ``headroom``
+       at ss_cold: +29.4 mV (met, -224 mV before).
    * - J3
      - A preset start with SEEN low held VCTL at its lower clamp, where the
        pins no longer peak above the trip, so 4 of 20 mismatch samples sat
@@ -425,8 +428,9 @@ a bench is named.
      - major
      - A skipped half cycle counts as a peak seen
        (``doc/failure_dropout_lock.md``).
-     - Row ``rail_sigma``. Sample 3 read -88.7 mV before and +17.8 mV after
-       (mismatch bench, tt, 2.6 V, 1 mA).
+     - Row ``rail_sigma``: 8.6 mV over 20 samples (met, 44.8 mV before).
+       Sample 3 read -88.7 mV before and +17.8 mV after in a
+       ``signoff sim`` run of 12 samples (mismatch bench, tt, 2.6 V, 1 mA).
    * - J4
      - The skip bench's ramp ran with steps of up to 1 ns, and its
        threshold and edge count depended on the step (ff_hot: -2.39 mV at
@@ -434,8 +438,10 @@ a bench is named.
      - major (testbench)
      - Both transients limited to 0.1 ns, and the skip level lowered by
        about 0.6 mV (``doc/failure_skip_bench_timestep.md``).
-     - Rows ``skip_threshold``, ``skip_clean``, ``skip_delay``,
-       ``skip_offset_sigma``.
+     - Row ``skip_threshold``: 1.21 to 2.12 mV (met, -2.39 mV at ff_hot
+       before). ``skip_clean``: 2 edges at tt and ss_cold, 22 at ff_hot
+       (listed). ``skip_offset_sigma``: 1.96 mV (met). ``skip_delay`` at
+       ss_cold: 4.34 ns (listed).
    * - J5
      - The mismatch run is read 12 us after a preset start, while the
        amplifier's integrator still settles with a time constant of about
@@ -452,13 +458,31 @@ a bench is named.
      - major (testbench)
      - ``make drives`` rerun on this circuit.
      - Every run with a typed drive (mismatch, start-up, load step, line).
+       26 of 27 drives found; ss_cold, 4.5 V and 1 mA did not regulate in
+       its leveled run (-126.6 mV) and has no drive, listed as ``drives``.
    * - J7
      - At ss_cold, 4.5 V and 2 mA SKIP stayed high for about 0.4 us while FB
        fell from 0.92 to 0.71 V, and the rail sagged to 1.46 V every 1 to
        1.5 us.
      - major
      - Not traced.
-     - Row ``rail`` at ss_cold, 4.5 V and 2 mA, listed.
+     - Row ``rail`` at ss_cold, 4.5 V and 2 mA reads +20.3 mV in the whole
+       run (-337 mV before), so the sag did not show there; the leveled run
+       at ss_cold, 4.5 V and 1 mA sat 126.6 mV low.
+
+In this whole run the earlier findings stand as follows:
+
+- R6: ``rail`` at 0.1 mA reads +49.6 to +59.9 mV at five points (+89 to
+  +100 mV at 4.5 V before), listed.
+- R10 and I7: ``stability`` met at every point (0 to 10.1%), and
+  ``droop`` met (14.4 to 23.4 mV).
+- R13: ``rail_sigma`` met (8.6 mV), read before the integrator has settled
+  (J5). ``rail_sigma_skip`` met (7.5 mV).
+- R14: 486 CPU-minutes for the whole signoff run, listed as
+  ``simulation_time``.
+- I8: fixed by J2.
+- I9 and V3: ``make crossings`` and ``make passive-rail`` were not rerun on
+  this circuit, listed.
 
 Findings during the first cut
 -----------------------------

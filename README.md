@@ -45,91 +45,87 @@ charge than the load takes.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/bairect.toml -j 6` of this tree in the work tree at the
+`signoff run signoff/bairect.toml -j 8` of this tree in the work tree at the
 tt, ss_cold and ff_hot corners, the same run that `make test` makes. "Worst"
 is the value farthest from the limit over the corners and conditions of the
 row, and "Where" names it. Rows whose bench or part is not built, and rows not
-met, are listed in `signoff/pending` with their reasons. That run took 69
-minutes on 6 cores and 399 CPU-minutes, against a budget of 200 for the whole
-of `.ci/run`. A `.ci/run` on a clean clone of the same tree gave the same
-figures in 56.4 minutes on 8 cores and 428 CPU-minutes (see the
-simulation-time note).
+met, are listed in `signoff/pending` with their reasons. That run took 62.7
+minutes on 8 cores and 485 CPU-minutes, against a budget of 200 for the whole
+of `.ci/run` (see the simulation-time note).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `function_tt` | at least -40, at most 40 mV | 58.77789 mV | tt | missed, listed |
-| `function` | at least -40, at most 40 mV | 58.77789 mV | tt | missed, listed |
-| `rail` | at least -40, at most 40 mV | -336.9455 mV | ss_cold load_current=0.002 tank_peak=4.5 | missed, listed |
-| `rail_sigma` | at most 12 mV | 44.75064 mV | tt, sigma of 20 samples | missed, listed |
-| `headroom` | at least -40, at most 40 mV | -224.3009 mV | ss_cold load_current=0.002 tank_peak=2.4 | missed, listed |
-| `efficiency` | at least 65 % | 74.95487 % | ff_hot load_current=0.002 tank_peak=2.6 | met |
-| `efficiency_typical` | at least 78 % | 75.82285 % | tt load_current=0.002 tank_peak=2.6 | missed (stretch) |
-| `reverse` | at most 3 % | 1.373035 % | tt load_current=0.0001 tank_peak=4.5 | met |
-| `quiescent` | at most 110 uA | 107.5744 uA | tt load_current=0.002 tank_peak=2.4 | met |
-| `startup` | at most 20 us | 4.512858 us | ss_cold | met |
-| `stability` | at most 25 % | 71.18712 % | ss_cold load_current=0.002 | missed, listed |
-| `line` | at least -3, at most 3 mV/V | -22.36014 mV/V | tt | missed (stretch) |
+| `function_tt` | at least -40, at most 40 mV | 29.61382 mV | tt | met |
+| `function` | at least -40, at most 40 mV | 49.98104 mV | ss_cold | missed, listed |
+| `rail` | at least -40, at most 40 mV | 59.87378 mV | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
+| `rail_sigma` | at most 12 mV | 8.598099 mV | tt, sigma of 20 samples | met |
+| `headroom` | at least -40, at most 40 mV | 29.41397 mV | ss_cold load_current=0.002 tank_peak=2.4 | met |
+| `efficiency` | at least 65 % | 73.03579 % | ff_hot load_current=0.002 tank_peak=2.6 | met |
+| `reverse` | at most 3 % | 0.488978 % | tt load_current=0.0001 tank_peak=4.5 | met |
+| `quiescent` | at most 110 uA | 107.9733 uA | tt load_current=0.0001 tank_peak=2.4 | met |
+| `startup` | at most 20 us | 3.0378 us | ss_cold | met |
+| `stability` | at most 25 % | 10.09509 % | ss_cold load_current=0.002 | met |
 | `model_agreement` | at least -3, at most 3 points | no model yet | | not measured, listed |
-| `well_margin` | at least -300 mV | -666.6731 mV | ff_hot load_current=0.002 tank_peak=4.5 | missed, listed |
-| `well_margin_efficiency` | at least -300 mV | -548.5118 mV | ss_cold load_current=0.002 tank_peak=2.6 | missed, listed |
-| `rail_max` | at most 1.95 V | 2.300435 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
-| `settled` | at most 0.5 % | 3.430757 % | ff_hot load_current=0.002 tank_peak=2.4 | missed, listed |
-| `startup_rail_max` | at most 1.95 V | 1.932569 V | ff_hot | met |
-| `startup_onset_peak` | at most 4.5 V | 3.675668 V | ff_hot | met |
-| `startup_strong_rail_max` | at most 1.95 V | 2.173135 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
-| `startup_grid` | at least -40, at most 40 mV | 78.383 mV | ff_hot load_current=0.0003 tank_peak=4.0 | missed, listed |
-| `startup_ready_load` | at least -40, at most 40 mV | -58.96018 mV | ff_hot ready_load=0.002 tank_peak=2.6 | missed, listed |
-| `droop` | at most 40 mV | 43.31022 mV | tt load_current=0.002 | missed, listed |
-| `vdda_current` | at most 200 uA | 117.8004 uA | ff_hot load_current=0.002 tank_peak=2.4 | met |
-| `rail_sigma_skip` | at most 12 mV | 10.85063 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | met |
-| `startup_rising` | at least 0.01 V/us | 0.234389 V/us | tt | met |
+| `well_margin` | at least -300 mV | -626.6494 mV | tt load_current=0.002 tank_peak=4.5 | missed, listed |
+| `well_margin_efficiency` | at least -300 mV | -619.8968 mV | ss_cold load_current=0.002 tank_peak=2.6 | missed, listed |
+| `rail_max` | at most 1.95 V | 2.096903 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
+| `settled` | at most 0.5 % | 1.703994 % | tt load_current=0.0001 tank_peak=2.4 | missed, listed |
+| `startup_rail_max` | at most 1.95 V | 1.919865 V | ff_hot | met |
+| `startup_onset_peak` | at most 4.5 V | 4.034358 V | tt | met |
+| `startup_strong_rail_max` | at most 1.95 V | 2.040953 V | ss_cold load_current=0.0001 tank_peak=4.5 | missed, listed |
+| `startup_grid` | at least -40, at most 40 mV | 38.50259 mV | ss_cold load_current=0.0003 tank_peak=4.0 | met |
+| `startup_ready_load` | at least -40, at most 40 mV | -58.36241 mV | ff_hot ready_load=0.002 tank_peak=2.6 | missed, listed |
+| `droop` | at most 40 mV | 23.42793 mV | ss_cold load_current=0.001 | met |
+| `vdda_current` | at most 200 uA | 123.3775 uA | ff_hot load_current=0.002 tank_peak=2.4 | met |
+| `rail_sigma_skip` | at most 12 mV | 7.522234 mV | tt load_current=0.0001 tank_peak=4.5, sigma of 20 samples | met |
+| `startup_rising` | at least 0.01 V/us | 0.284335 V/us | ss_cold | met |
 | `amp_gain` | at least 60 dB | 82.0322 dB | ff_hot | met |
 | `amp_offset` | at least -3, at most 3 mV | -0.9172 mV | ff_hot | met |
 | `amp_offset_sigma` | at most 3 mV | 1.531569 mV | tt, sigma of 20 samples | met |
-| `skip_threshold` | at least 0, at most 2.5 mV | -2.3852 mV | ff_hot | missed, listed |
-| `skip_offset_sigma` | at most 3 mV | 1.849349 mV | tt, sigma of 20 samples | met |
+| `skip_threshold` | at least 0, at most 2.5 mV | 2.1213 mV | ff_hot | met |
+| `skip_offset_sigma` | at most 3 mV | 1.956157 mV | tt, sigma of 20 samples | met |
 | `divider_tap` | at least 0.85, at most 0.95 V | 0.900215 V | tt | met |
-| `divider_ratio_sigma` | at most 0.0025  | 0.001577232  | tt, sigma/mean of 20 samples | met |
+| `divider_ratio_sigma` | at most 0.0025 | 0.001577232 | tt, sigma/mean of 20 samples | met |
 | `handover_level` | at least 1.2, at most 1.4 V | 1.25427 V | ff_hot | met |
-| `handover_hysteresis` | at least 100 mV | 118.927 mV | ff_hot | met |
+| `handover_hysteresis` | at least 100 mV | 118.847 mV | ff_hot | met |
 | `handover_delay` | at most 0.2 us | 0.0154 us | ss_cold | met |
 | `ready_level` | at least 1.71, at most 1.76 V | 1.73613 V | ff_hot | met |
-| `ron_path` | at most 15 ohm | 12.5634 ohm | ff_hot | met |
-| `ron_path_tt` | at most 13 ohm | 12.0835 ohm | tt | met |
-| `turnoff_delay` | at most 1.5 ns | 4.57317 ns | ff_hot | missed, listed |
-| `turnon_overshoot` | at most 0.2 V | 0.510911 V | ss_cold | missed, listed |
-| `turnon_early` | at least 0 V | 0.169049 V | ff_hot | met |
-| `shortest_pulse` | at most 50 pC | 128.331 pC | ss_cold | missed, listed |
-| `comparator_well_margin` | at least -300 mV | -710.291 mV | ff_hot | missed, listed |
-| `skip_delay` | at most 1.5 ns | 4.647 ns | ss_cold | missed, listed |
-| `skip_passive` | at most 0.1 V | 0.00261854 V | tt | met |
-| `skip_clean` | at least 2, at most 2  | 60  | ff_hot | missed, listed |
-| `overdrive_trip` | at least 50, at most 250 mV | 260.3 mV | ss_cold | missed, listed |
-| `overdrive_clear` | at most 0.2 V | 8.22306e-05 V | ff_hot | met |
-| `overdrive_hold` | at most 0.45 V | 0.408691 V | ff_hot | met |
+| `ron_path` | at most 15 ohm | 12.5635 ohm | ff_hot | met |
+| `ron_path_tt` | at most 13 ohm | 12.0837 ohm | tt | met |
+| `turnoff_delay` | at most 1.5 ns | 3.27413 ns | tt | missed, listed |
+| `turnon_overshoot` | at most 0.2 V | 0.513686 V | ss_cold | missed, listed |
+| `turnon_early` | at least 0 V | 0.154704 V | ff_hot | met |
+| `shortest_pulse` | at most 50 pC | 63.02 pC | ss_cold | missed, listed |
+| `comparator_well_margin` | at least -300 mV | -678.833 mV | tt | missed, listed |
+| `skip_delay` | at most 1.5 ns | 4.342 ns | ss_cold | missed, listed |
+| `skip_passive` | at most 0.1 V | 0.00378523 V | ff_hot | met |
+| `skip_clean` | at least 2, at most 2 | 22 | ff_hot | missed, listed |
+| `overdrive_trip` | at least 50, at most 250 mV | 144.876 mV | tt | met |
+| `overdrive_clear` | at most 0.2 V | 4.85283e-07 V | ss_cold | met |
+| `overdrive_hold` | at most 0.45 V | 0.409315 V | ff_hot | met |
+| `efficiency_typical` | at least 78 % | 73.70403 % | tt load_current=0.002 tank_peak=2.6 | missed (stretch) |
+| `line` | at least -3, at most 3 mV/V | 16.35556 mV/V | ff_hot | missed (stretch) |
 
-Against the previous whole run the latched states are gone: no rectifier
-run sits in passive mode over its window (the mean VDDA current is 90 to
-118 uA at every point, against 3 to 11 uA in passive mode before),
-and the efficiency (75 to 77 percent), reverse charge, quiescent current
-(95 to 108 uA at tt) and VDDA current rows are met at every corner. Three
-faults set that. The skip latch stopped deciding once VDDA fell below about
-1.75 V and held SKIP high while the rail fell, a switch turned on as ACTIVE
-rose could stay on after its pin dropped below the rail, and the passive
-gate tie fed the tank into VDDA at a 4.5 V peak. The testbench harness also
-started FB at the rail in every preset run. The review of the integrated
-circuit in the design review lists each with its fix.
+Against the previous whole run the rail now regulates at 2 mA at every
+corner (-23.3 to +29.4 mV, headroom met at ss_cold), the load step no longer
+rings (stability 0 to 10.1% against 25), the droop is 14 to 23 mV and the
+rail sigma over 20 mismatch samples is 8.6 mV (44.8 mV before). Four changes
+set that, each entered in the design review with its fix. The comparator
+ends a pulse sooner (shortest pulse 31 to 42 pC at tt and ff_hot, 63 pC at
+ss_cold), the overdrive detector compares a held pin peak with a matched
+reference (trip 145 to 149 mV above the rail), a skipped half cycle counts
+as a peak seen so that a preset start no longer holds dropout, and the typed
+drives were found again on this circuit (the mismatch runs typed for a
+2.6 V peak had sat near 2.19 V). The skip testbench now limits its time step
+to 0.1 ns, since its threshold and edge count had followed the step.
 
-The rail is now regulated high rather than low. Skipping is held off until
-VCTL reaches the top of its range, which stopped the 1 MHz limit cycle at 2 mA
-(stability met at tt and ff_hot at 2 mA), but the comparators still end a
-pulse too late for conduction time alone to hold the rail: the shortest
-pulse is 100 to 128 pC at a 4.5 V peak against 50, and the turn-off delay
-4.4 to 4.6 ns against 1.5. The start-up runs end 48 to 78 mV high, and four
-of the 20 mismatch samples at 2.6 V and 1 mA leave regulation, which sets the
-rail sigma of 44.8 mV (10.8 mV in the previous run). The pin-side well tie
-still releases late, and at ss_cold the overdrive detector reads dropout
-during regulation.
+The rail still settles 50 to 60 mV high at 0.1 mA, where each skip-mode
+pulse lifts it, and rises to 2.10 V at ss_cold and 4.5 V. The turn-off delay
+(2.8 to 3.3 ns), turn-on overshoot and well margins still miss, and the
+skip latch takes 4.3 ns at ss_cold. Efficiency is 73.0 to 74.6 percent
+(75 to 77 before), still above the 65 percent row. The comparator's changes
+took about 1.8 points of it in a rectifier run at tt, for a reason not yet
+found.
 
 The rectifiers that this IP replaces, diode-connected MOS rectifiers and charge
 pumps, converted 9 to 52 percent of their input power in simulation

@@ -97,10 +97,10 @@ The bench drives the rail through the divider and runs the amplifier with its pa
 
 ### Open points
 
-- On the ramp SKIP toggles at successive strobes near the level at tt and ff_hot (36 and 60 edges), and at ss_cold the up and down levels sit 8.5 mV apart. The path from FB to the latch lags by 130 to 190 ns for a 10 mV step at FB (scratch step deck, tt, schematic), about 50 ns at the PD nodes and the rest in the preamplifier, and we take the lag to be the main cause. It has not been separated from the adaptive tail, which moves the copy currents by up to 13 times while FB moves. The kick paths that made the latch toggle before are described in the skip latch toggling note.
-- The same lag lets two or three pulses through before the first skip. In the whole circuit at 4.5 V and 0.1 mA the rail runs in bursts of three pulses every 1.2 us between 1.775 and 1.905 V, a worst cycle average of +100 mV (rectifier bench, tt, scratch merge with the comparator branch, schematic, with 100 fF in the edge-pulse delays). With 25 fF it reads +100.7 mV.
-- At ss_cold the decision takes 4.3 to 4.7 ns. The held inputs sit near the NMOS load's gate voltage, which leaves the PMOS latch inputs little overdrive at -40 C, and that is the first thing to check.
-- The supply current is 5.9 to 9.1 uA against the 6 uA budget. The copies take 1 uA, and we estimate that most of the rest is switching at 27 MHz in the edge pulses, the latch and the hold capacitors.
+- Both transients of the bench are limited to a 0.1 ns step. With the default limit of 1 ns the threshold and the edge count followed the step (see the note on the skip bench's time step). In the whole run the level is 1.69, 1.21 and 2.12 mV at tt, ss_cold and ff_hot, and the ramp gives exactly two edges at tt and ss_cold but 22 at ff_hot, a count that still moves with the step below 0.1 ns.
+- At ss_cold the decision takes 4.3 ns. The held inputs sit near the NMOS load's gate voltage, which leaves the PMOS latch inputs little overdrive at -40 C. Low-threshold inputs brought the delay below 1 ns but made the latch chatter, and are not kept.
+- In the whole circuit at ss_cold, 4.5 V and 2 mA, SKIP stayed high for about 0.4 us while FB fell from 0.92 to 0.71 V, and the rail sagged to 1.46 V every 1 to 1.5 us (rectifier, ss_cold, scratch run of the peak-hold detector). This is not traced. The same point reads +20.3 mV in the whole run.
+- The supply current is 7.3 to 8.3 uA against the 6 uA budget. The copies take 1 uA, and we estimate that most of the rest is switching at 27 MHz in the edge pulses, the latch and the hold capacitors.
 
 ## Start-up and overdrive detector
 
@@ -149,11 +149,14 @@ While the hold is below the reference a 16 nA source charges a 40 fF timer node,
 
 | Figure (overdrive bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip, tank peak above the rail, mV | 145.1 | 147.5 | 149.0 |
-| highest DROPOUT at a 2.4 V peak, V | about 1e-7 | about 1e-7 | about 1e-7 |
+| trip, tank peak above the rail, mV | 144.9 | 147.3 | 148.9 |
+| release, tank peak above the rail, mV | 259.7 | 279.2 | 249.3 |
+| highest DROPOUT at a 2.4 V peak, uV | 0.29 | 0.49 | 0.21 |
+| VCTL before the trip, V | 0.449 | 0.314 | 0.602 |
 | VCTL held in dropout, V | 0.349 | 0.279 | 0.409 |
+| detector supply current at a 2.4 V peak, uA | 3.52 | 3.18 | 4.10 |
 
-These figures are from `signoff sim` runs of the overdrive bench before the skip path into the timer was added. The bench gives its skip latch no strobes, so SKIP stays low there and the path does not act.
+These are from the whole run that the README reports. The bench gives its skip latch no strobes, so SKIP stays low there and the skip path into the timer does not act.
 
 The overdrive bench holds VDDA at 1.8 V and drives each pin with one half of a sine at 13.56 MHz through 300 ohm into 3 pF. The peak holds at 2.4 V, falls at 20 mV/us from 2.2 to 1.9 V and comes back to 2.4 V. VREF sits 20 mV below the tap, so the amplifier (with its pair, divider and the skip latch) pulls VCTL upwards against the detector. The trip level is the tank peak less the rail where DROPOUT crosses half of VDDA, and the held VCTL is read at the end of the 1.9 V hold.
 
@@ -187,7 +190,7 @@ IBIAS feeds a unit diode whose gate is NB, through 37 kohm of poly so that kicks
 | Block | Current, uA | Run |
 |---|---|---|
 | amplifier | 11.2 | amp bench, tt |
-| skip latch, strobes at 13.56 MHz | 6.85 | skip bench, tt |
+| skip latch, strobes at 13.56 MHz | 7.46 | skip bench, tt |
 | start-up and overdrive detector | 3.52 | overdrive bench, tt |
 | divider | 2.00 | divider bench, tt |
 | bias tree, own | 2.01 | amp bench, tt |

@@ -78,3 +78,7 @@ closed-loop offset, which still takes about three time constants to appear.
 Neither was done in this change. The testbench is unchanged, and the
 `rail_sigma` figure (44.8 mV over 20 samples) must be read as the spread of a
 12 us transient until the samples are run settled.
+
+## Since then
+
+The typed drives were found again on the present circuit (`make drives`), so the runs now sit at their 2.6 V and 4.5 V peaks. With the faster comparator, the peak-hold detector and the skip path into its timer, the whole run reads a `rail_sigma` of 8.6 mV over 20 samples (samples from -7.8 to +20.7 mV, mean +6.7 mV). The runs are still 12 us long, so that figure is also the spread of a transient, and the settling of the integrator has not been measured again on this circuit.

@@ -9,7 +9,35 @@ is device evaluation at about four Newton iterations a time point. The
 testbenches use a 2 ns maximum step and the default solver (KLU and Gear
 integration were both slower).
 
-## Whole run of this circuit
+## Whole run of this tree
+
+One `signoff run signoff/bairect.toml -j 8` of the tree that the README
+reports, under `/usr/bin/time` in the work tree with nothing else running,
+took 29,093 s of user and 73 s of system time, that is 486 CPU-minutes, and
+62.7 minutes of wall time on 8 cores. Its split by testbench, as the sum of
+the wall times of its runs (each run one thread):
+
+| Testbench | Runs | CPU-minutes |
+|---|---|---|
+| `mismatch` | 40 | 163 |
+| `skip` (3 corners and 20 samples, 0.1 ns step limit) | 23 | 93 |
+| `startup` | 12 | 75 |
+| `loadstep` | 6 | 56 |
+| `rectifier` | 15 | 55 |
+| `line` | 3 | 25 |
+| `overdrive` | 3 | 8 |
+| the other block testbenches | | under 10 |
+
+The skip testbench rose from 51 CPU-minutes to 93, although its samples now
+stop at the threshold (below), because both its transients are limited to a
+0.1 ns step (see the note on the skip bench's time step). The
+whole-circuit testbenches took 9 to 25% more than in the previous run. The
+typed drives, the comparator and the detector all changed between the two
+runs, and their shares have not been separated.
+
+CLEAN_CLONE_PLACEHOLDER
+
+## Whole run of the previous circuit
 
 One `signoff run signoff/bairect.toml -j 6` of the tree that the README
 reports, under `/usr/bin/time` in the work tree, took 23,867 s of user and
@@ -17,7 +45,7 @@ reports, under `/usr/bin/time` in the work tree, took 23,867 s of user and
 6 cores (two more cores ran `make crossings` and `make passive-rail`
 meanwhile). The previous integrated tree took 384 CPU-minutes. The budget of
 200 CPU-minutes for the whole of `.ci/run` is missed by a factor of two, so on
-a 2-core machine CI would pass its 120-minute limit.
+a 2-core machine CI would run past its 120-minute limit.
 
 Block testbenches timed alone with `/usr/bin/time` around `signoff sim` at
 tt, `--samples 0`, on the tree before the skip-range change:
@@ -34,7 +62,7 @@ tt, `--samples 0`, on the tree before the skip-range change:
 The skip testbench's samples (about 50 CPU-minutes) and the 40 whole-circuit
 mismatch samples of 12 us (about 90 CPU-minutes) are the largest items.
 
-## Clean-clone CI
+## Clean-clone CI of the previous circuit
 
 `.ci/run` on a fresh clone of commit 6101180 (the tree of the README's
 table; later commits change only documents), with an empty HOME and
