@@ -35,7 +35,16 @@ whole-circuit testbenches took 9 to 25% more than in the previous run. The
 typed drives, the comparator and the detector all changed between the two
 runs, and their shares have not been separated.
 
-CLEAN_CLONE_PLACEHOLDER
+`.ci/run` on a fresh clone of commit 9df8953 (the tree of the README's
+table; later commits change only documents and the text of one project-key
+row in `signoff/pending`), with an empty HOME and CI=true, under
+`/usr/bin/time -v` on this 8-core machine: 102 pytest cases passed, then
+SIGNOFF OPEN, exit 0. It took 29,983 s of user and 78 s of system time,
+that is 501 CPU-minutes, and 65.0 minutes of wall time. Every figure of its
+signoff run equals the work-tree run's. The whole `.ci/run` misses both its
+budget of 200 CPU-minutes and the limit of 240, and on a 2-core machine it
+would take about 4.2 hours, past CI's 120 minutes. It is listed as
+`simulation_time`.
 
 ## Whole run of the previous circuit
 
