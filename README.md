@@ -50,7 +50,7 @@ tt, ss_cold and ff_hot corners, the same run that `make test` makes. "Worst"
 is the value farthest from the limit over the corners and conditions of the
 row, and "Where" names it. Rows whose bench or part is not built, and rows not
 met, are listed in `signoff/pending` with their reasons. That run took 62.7
-minutes on 8 cores and 485 CPU-minutes, against a budget of 200 for the whole
+minutes on 8 cores and 486 CPU-minutes, against a budget of 200 for the whole
 of `.ci/run`. A `.ci/run` on a clean clone of the same tree gave the same
 figures in 65.0 minutes on 8 cores and 501 CPU-minutes (see the
 simulation-time note).
