@@ -99,7 +99,7 @@ Xlostn lost peakout lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0
 * so it counts as a peak seen. Without it, a start with SEEN low held VCTL at
 * its lower clamp, where the pins no longer peak above the trip, and the rail
 * sat about 90 mV low on skips alone.
-Xlostskip lost SKIP lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xlostskip lost SKIP lostsink GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as Xlostn, so a skip empties the timer at the same 62 nA
 Xlostsink lostsink NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteenth unit
 Xlostp lost pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of the sink
 Xlostcap lost GND sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF

@@ -99,7 +99,7 @@ The bench drives the rail through the divider and runs the amplifier with its pa
 
 - Both transients of the bench are limited to a 0.1 ns step. With the default limit of 1 ns the threshold and the edge count followed the step (see the note on the skip bench's time step). In the whole run the level is 1.69, 1.21 and 2.12 mV at tt, ss_cold and ff_hot, and the ramp gives exactly two edges at tt and ss_cold but 22 at ff_hot, a count that still moves with the step below 0.1 ns.
 - At ss_cold the decision takes 4.3 ns. The held inputs sit near the NMOS load's gate voltage, which leaves the PMOS latch inputs little overdrive at -40 C. Low-threshold inputs brought the delay below 1 ns but made the latch chatter, and are not kept.
-- In the whole circuit at ss_cold, 4.5 V and 2 mA, SKIP stayed high for about 0.4 us while FB fell from 0.92 to 0.71 V, and the rail sagged to 1.46 V every 1 to 1.5 us (rectifier, ss_cold, scratch run of the peak-hold detector). This is not traced. The same point reads +20.3 mV in the whole run.
+- In the whole circuit at ss_cold, 4.5 V and 2 mA, SKIP stayed high for about 0.4 us while FB fell from 0.92 to 0.71 V, and the rail sagged to 1.46 V every 1 to 1.5 us (rectifier, ss_cold, schematic, scratch run of the peak-hold detector). This is not traced. The same point reads +20.3 mV in the whole run.
 - The supply current is 7.3 to 8.3 uA against the 6 uA budget. The copies take 1 uA, and we estimate that most of the rest is switching at 27 MHz in the edge pulses, the latch and the hold capacitors.
 
 ## Start-up and overdrive detector
