@@ -173,6 +173,50 @@ def well_margin_mv(time, wellp, welln, acp, acn, vout, edges):
     return 1000 * min(margin_p.min(), margin_n.min())
 
 
+# SKIP BURSTS
+
+# A half cycle runs between two zero crossings of the tank voltage and belongs
+# to the pin that is high in it. It conducts when that side's gate falls more
+# than gate_on_drop below the rail. Only whole half cycles inside the window
+# count.
+HALF_SPAN = (0.35, 0.65)  # shortest and longest half cycle, in periods
+
+
+def conducting_halves(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges):
+    start, stop = edges[0], edges[-1]
+    period = (stop - start) / (len(edges) - 1)
+    grid = window_times(time, start, stop)
+    tank = np.interp(grid, time, acp - acn)
+    crossings = zero_crossings(grid, tank)
+    if len(crossings) < 3:
+        raise MeasurementError(f"{len(crossings)} tank zero crossings in the window, too few for half cycles")
+
+    spans = np.diff(crossings) / period
+    if spans.min() < HALF_SPAN[0] or spans.max() > HALF_SPAN[1]:
+        raise MeasurementError(f"half cycles of {spans.min():.3f} to {spans.max():.3f} periods in the window")
+
+    conducting = []
+    for begin, end in zip(crossings[:-1], crossings[1:]):
+        inside = window_times(time, begin, end)
+        high_p = np.interp((begin + end) / 2, time, acp) > np.interp((begin + end) / 2, time, acn)
+        gate = np.interp(inside, time, gatep if high_p else gaten)
+        drop = np.interp(inside, time, vout) - gate
+        conducting.append(bool(drop.max() > gate_on_drop))
+    return np.array(conducting)
+
+
+def longest_run(flags):
+    longest = current = 0
+    for flag in flags:
+        current = current + 1 if flag else 0
+        longest = max(longest, current)
+    return longest
+
+
+def skip_burst(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges):
+    return longest_run(conducting_halves(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges))
+
+
 def drive_v(time, amp, edges):
     mean = window_mean(time, amp, edges[0], edges[-1])
     if mean <= 0:

@@ -33,6 +33,8 @@ def rectifier(record, meta):
         "tank_peak_v": measure.tank_peak_v(time, acp, acn, edges),
         "rail_max_v": measure.rail_max_v(vout),
         "well_margin_mv": measure.well_margin_mv(time, record["wellp"], record["welln"], acp, acn, vout, edges),
+        "skip_burst": measure.skip_burst(
+            time, acp, acn, vout, record["gatep"], record["gaten"], meta["gate_on_drop"], edges),
         "settle_pct": measure.settle_pct(time, record["amp"], edges),
         "drive_v": measure.drive_v(time, record["amp"], edges),
     }

@@ -248,3 +248,66 @@ def test_line_regulation(levels, expected):
     low = measure.cycle_edges(time, FREQUENCY, 9e-6 - 54 * PERIOD, 9e-6)
     high = measure.cycle_edges(time, FREQUENCY, 19e-6 - 54 * PERIOD, 19e-6)
     assert measure.line_mv_per_v(time, vout, low, high, 2.4, 4.5) == pytest.approx(expected, rel=1e-4)
+
+
+# SKIP BURSTS
+
+def skipping(pattern, n_gate_shift=0.5):
+    """Rectifier columns whose half cycles conduct in a repeating pattern, P half first."""
+    rectifier = Rectifier()
+    c = rectifier.columns()
+    time, vout = c["time"], c["vout"]
+    half = np.floor(2 * time / PERIOD).astype(int)
+    on = np.asarray(pattern, dtype=bool)[half % len(pattern)]
+    gate_n = Rectifier().gate_table(n_gate_shift)
+    from signals import periodic
+    gaten = vout * (1 - periodic(time, *gate_n))
+    c["gatep"] = np.where(on, c["gatep"], vout)
+    c["gaten"] = np.where(on, gaten, vout) if n_gate_shift == 0.5 else np.where(half % 2 == 0, gaten, vout)
+    edges = measure.cycle_edges(time, FREQUENCY, rectifier.window_start, rectifier.window_stop)
+    return c, edges
+
+
+def burst_of(c, edges):
+    return measure.skip_burst(c["time"], c["acp"], c["acn"], c["vout"], c["gatep"], c["gaten"], 0.5, edges)
+
+
+@pytest.mark.parametrize("pattern, expected", [
+    ([1, 1, 0, 1, 1, 1, 1, 0, 0, 0], 4),
+    ([0, 0, 0, 1, 1, 1, 1, 0, 1, 1], 4),
+    ([1, 0, 0, 0, 0, 0], 1),
+    ([0, 1, 1, 0, 0, 0, 0, 0], 2),
+])
+def test_skip_burst_counts_consecutive_half_cycles(pattern, expected):
+    assert burst_of(*skipping(pattern)) == expected
+
+
+def test_skip_burst_of_full_conduction_is_every_half_cycle():
+    c, edges = skipping([1])
+    assert burst_of(c, edges) in (107, 108)
+
+
+def test_skip_burst_of_no_pulse_is_zero():
+    assert burst_of(*skipping([0])) == 0
+
+
+def test_skip_burst_reads_each_side_in_its_own_half():
+    # The N gate falls only inside P half cycles here, where it must not count.
+    c, edges = skipping([1, 0], n_gate_shift=0.0)
+    flags = measure.conducting_halves(c["time"], c["acp"], c["acn"], c["vout"], c["gatep"], c["gaten"], 0.5, edges)
+    assert flags.sum() == pytest.approx(len(flags) / 2, abs=1)
+    assert measure.longest_run(flags) == 1
+
+
+def test_skip_burst_without_a_tank_fails():
+    c, edges = skipping([1])
+    with pytest.raises(MeasurementError, match="zero crossings"):
+        measure.skip_burst(c["time"], c["acp"] * 0, c["acn"] * 0, c["vout"], c["gatep"], c["gaten"], 0.5, edges)
+
+
+def test_skip_burst_with_a_distorted_tank_fails():
+    c, edges = skipping([1])
+    tank = c["acp"] - c["acn"] + 0.9 * c["acp"].max()
+    with pytest.raises(MeasurementError, match="half cycles of"):
+        measure.skip_burst(c["time"], np.maximum(tank, 0), np.maximum(-tank, 0), c["vout"], c["gatep"], c["gaten"],
+                           0.5, edges)

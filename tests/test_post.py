@@ -52,6 +52,7 @@ def test_rectifier(tmp_path):
         "tank_peak_v": 2.6,
         "rail_max_v": 1.817,
         "well_margin_mv": -100.0,
+        "skip_burst": 107,
         "settle_pct": rectifier.settle_pct(),
         "drive_v": rectifier.drive_v(),
     }, rel=2e-4, abs=1e-4)
