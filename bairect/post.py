@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from bairect import measure
+from bairect import measure, stress
 from bairect.measure import MeasurementError
 from bairect.record import RecordError, read_meta, read_record
 
@@ -19,7 +19,7 @@ def window(record, meta, prefix="window"):
 
 # BENCHES
 
-def rectifier(record, meta):
+def rectifier(record, meta, folder):
     time = record.time
     edges = window(record, meta)
     vout, acp, acn = record["vout"], record["acp"], record["acn"]
@@ -38,11 +38,21 @@ def rectifier(record, meta):
     }
 
 
-def startup(record, meta):
+def startup(record, meta, folder):
     time, vout = record.time, record["vout"]
     frequency, onset = meta["frequency"], meta["onset"]
     final = measure.last_cycles(time, frequency, FINAL_CYCLES)
-    return {
+
+    # The deck writes every node at the strongest field only.
+    stressed = {}
+    if "stress" in meta.values:
+        for line in stress.report(stress.figures(folder)):
+            name, _, value = line.partition(" = ")
+            if line.startswith("#"):
+                print(line, file=sys.stderr)
+            else:
+                stressed[name] = float(value)
+    return stressed | {
         "rise_us": measure.rise_us(time, vout, onset, RISE_LEVEL),
         "final_offset_mv": measure.rail_offset_mv(time, vout, final, meta["target_rail"]),
         "onset_peak_v": measure.onset_peak_v(record["acp"], record["acn"]),
@@ -54,7 +64,7 @@ def startup(record, meta):
 
 # ACTIVE is held low, so the rail settles at its passive level. The drift is
 # the change of the mean rail over the last 54 cycles against the 54 before.
-def passive(record, meta):
+def passive(record, meta, folder):
     time, vout = record.time, record["vout"]
     frequency = meta["frequency"]
     final = measure.last_cycles(time, frequency, FINAL_CYCLES)
@@ -68,7 +78,7 @@ def passive(record, meta):
     }
 
 
-def loadstep(record, meta):
+def loadstep(record, meta, folder):
     time, vout = record.time, record["vout"]
     down, up = meta["step_down"], meta["step_up"]
     if not down < up:
@@ -81,11 +91,11 @@ def loadstep(record, meta):
     }
 
 
-def mismatch(record, meta):
+def mismatch(record, meta, folder):
     return {"rail_offset_mv": measure.rail_offset_mv(record.time, record["vout"], window(record, meta), meta["target_rail"])}
 
 
-def line(record, meta):
+def line(record, meta, folder):
     low, high = window(record, meta, "line_low"), window(record, meta, "line_high")
     return {
         "line_mv_per_v": measure.line_mv_per_v(
@@ -103,7 +113,7 @@ def figures(bench, folder):
     folder = Path(folder)
     record = read_record(folder / "record.txt")
     meta = read_meta(folder / "meta.txt")
-    results = {name: float(value) for name, value in BENCHES[bench](record, meta).items()}
+    results = {name: float(value) for name, value in BENCHES[bench](record, meta, folder).items()}
     for name, value in results.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is {value}")
@@ -124,7 +134,7 @@ def main(argv=None):
     # Nothing is printed unless every figure of the bench was computed.
     try:
         results = figures(bench, folder)
-    except (RecordError, MeasurementError) as error:
+    except (RecordError, MeasurementError, stress.StressError) as error:
         print(f"bairect.post {bench}: {error}", file=sys.stderr)
         return 1
 

@@ -193,6 +193,14 @@ let delay = (fast_off - tcross) * 1e9
 let threshold_mv = (threshold_v - rail_v) * 1e3
 echo "turnoff_threshold_mv = $&threshold_mv"
 echo "turnoff_delay_ns = $&delay"
+
+* DEVICE STRESS
+* The 4.5 V run once more with every node saved, for bairect.stress. Its step
+* limit is 0.1 ns, because at 0.8 ns a stack node of the turn-on gate read
+* 2.6 V, which the finer step did not confirm.
+save all
+tran 0.05n 0.6u 0 0.1n uic
+write stress.raw
 rusage totcputime
 .endc
 .end

@@ -25,6 +25,7 @@ Cafter after 0 1p ic=0
 Rafter after 0 1t
 
 .csparam stop_time=40u
+.csparam stress_peak={tank_peak}
 .save v(acp) v(acn) v(vout) v(amp) v(start) v(after) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
 .control
@@ -32,7 +33,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(after) > 10
+
+* At the strongest field every node is written out for bairect.stress.
+if stress_peak > 4.49
+  save all
+end
 tran 0.2n $&stop_time 0 2n uic
+if stress_peak > 4.49
+  write stress.raw
+end
 rusage totaltime
 
 let acp = v(acp)
@@ -62,5 +71,8 @@ echo "window_stop $&window_stop" >> meta.txt
 echo "target_rail 1.8" >> meta.txt
 echo "onset 0" >> meta.txt
 echo "gate_on_drop 0.5" >> meta.txt
+if stress_peak > 4.49
+  echo "stress 1" >> meta.txt
+end
 .endc
 .end

@@ -67,8 +67,15 @@ Xengagen2 ENGAGEMID ONSENSEB GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=
 * below 5 uA. The node never swings to the pin, which keeps the delay short.
 * diode for the excess current
 Xoffclamp SENSEOFF SENSEOFF CLAMPSRC GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CLAMPSRC follows SENSEOFF to a threshold below the pin while the detector
+* is disabled, so a 5 V cascode with its gate on VDDA keeps that off the
+* switch. Both are wide, since the 4:1 mirror's source is at ground and a few
+* mV at CLAMPSRC move its ratio. A 2 um 5 V switch there raised the turn-off
+* delay from 2.77 to 3.00 ns at ss_cold, and a 20 um one on ON1 slowed the
+* turn-on.
+Xclampcascode CLAMPSRC VDDA CLAMPLOW GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
 * switch only
-Xclampenable CLAMPSRC ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclampenable CLAMPLOW ON1 GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Once STOP starts to rise it steals up to 5 uA from the clamp, so the
 * decision completes on its own. The switch on STOP is a low-threshold device,
 * so this starts early, and the 5 V cascode keeps the pin's swing off it.

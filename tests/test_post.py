@@ -9,6 +9,7 @@ import pytest
 
 from bairect import post
 from signals import FREQUENCY, PERIOD, LoadStep, Rectifier, damping, variable_time, write_meta, write_record
+from test_stress import folder as stress_folder, waves as stress_waves
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
@@ -61,6 +62,38 @@ def test_mismatch(tmp_path):
     Rectifier(offset=-0.025).write(tmp_path)
     assert figures(run("mismatch", tmp_path, through_environment=False)) == pytest.approx({"rail_offset_mv": -25.0},
                                                                                          abs=1e-4)
+
+
+def write_startup(folder, stress=False):
+    onset, tau, final = 1e-6, 3e-6, 1.812
+    stop = 40e-6
+    time = variable_time(stop, 0.1e-9, 1e-9, seed=21, extra=[onset] + list(np.arange(0, stop, PERIOD / 4)))
+    elapsed = np.maximum(time - onset, 0)
+    envelope = np.interp(time, [onset, 2e-6, 3e-6, 4e-6], [0.0, 3.1, 3.1, 2.6])
+    differential = envelope * np.sin(2 * np.pi * FREQUENCY * time)
+    write_record(folder, {
+        "time": time,
+        "acp": np.maximum(differential, 0),
+        "acn": np.maximum(-differential, 0),
+        "vout": final * (1 - np.exp(-elapsed / tau)),
+    })
+    values = {"frequency": FREQUENCY, "window_start": stop - 54 * PERIOD, "window_stop": stop,
+              "target_rail": 1.8, "onset": onset}
+    write_meta(folder, values | ({"stress": 1} if stress else {}))
+
+
+def test_startup_stress(tmp_path):
+    stress_folder(tmp_path, stress_waves(pin=[0.0, 4.5, 2.0, 0.0], mid=[0.0, 1.0, 2.3, 0.0], out=[1.8, 0.0, 0.0, 0.0]))
+    write_startup(tmp_path, stress=True)
+    printed = figures(run("startup", tmp_path))
+    assert printed["stress_1v8_v"] == pytest.approx(2.3)
+    assert printed["stress_5v_v"] == pytest.approx(4.5)
+    assert printed["onset_peak_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_startup_stress_missing(tmp_path):
+    write_startup(tmp_path, stress=True)
+    assert_fails(run("startup", tmp_path), "run.sp: cannot read")
 
 
 def test_startup(tmp_path):

@@ -9,6 +9,7 @@ The package is `bairect` and needs only numpy at run time. It is installed with 
 | `bairect.record` | reading and checking `record.txt` and `meta.txt` |
 | `bairect.measure` | the figures, as functions on numpy arrays |
 | `bairect.post` | the command line, one function a testbench |
+| `bairect.stress` | the highest voltage across any two terminals of each rated device, from the run's netlist and `stress.raw` |
 
 ## Inputs
 
@@ -111,3 +112,10 @@ The test inputs are made in the tests from a formula and written in the ngspice 
 | missing column, meta key or file, broken window, steps out of order | error, exit 1 | `tests/test_post.py` |
 
 Apart from the resistor deck, the tests use synthetic records. No post has been run on a record from the transistor-level testbenches yet, so the first sign-off runs are the first check of the column names and current signs that those decks write. The resistor deck does use their sense-source orientation, and it reads a positive input and load power.
+
+## Device stress
+
+`python3 -m bairect.stress [--from SECONDS]` runs after the comparator testbench, and the start-up post calls it when `meta.txt` holds `stress 1`. It reads `run.sp` in the run folder with the relative files it includes (the cells), and skips absolute includes, which are the kit's models. It flattens every subcircuit instance down to the kit devices and names each node as ngspice does (`xcore.xcomparatorp.clampsrc`). A device whose model matches `sky130_fd_pr__*_01v8*` is rated 1.95 V, one matching `*g5v0d10v5*` 5.5 V, and any other kit device is skipped.
+
+The waveforms are the ngspice binary raw file `stress.raw`, written by `write` after a run with `save all`. For each rated device the figure is the largest absolute difference over time between any two of its four terminals, from `--from` on. The post prints `stress_1v8_v` and `stress_5v_v`, and a comment line for each naming the device and its two terminals. A device on a node missing from the file, an instance of an unknown cell, a wrong port count, a truncated or non-binary file and a class with no device all fail the run.
+

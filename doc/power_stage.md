@@ -61,22 +61,28 @@ STROBE is the skip latch's strobe. A 5 V inverter on the pin (2 um NMOS against 
 
 Once STOP starts to rise, a low-threshold NMOS on STOP steals up to 5 uA from the clamp diode, so the decision completes without waiting for the sensed current to fall further. A 5 V cascode with its gate on VDDA keeps the pin's swing on SENSEOFF away from the 1.8 V device.
 
+The clamp diode's enable switch sits under a 5 V cascode with its gate on VDDA in the same way. While the detector is disabled the diode's source follows SENSEOFF up to a threshold below the pin, which put 3.7 V across the former 1.8 V switch at a 4.5 V peak. The cascode is 20 um and the switch 4 um, since the 4:1 mirror's source is at ground and a few mV at the diode's source would move its ratio (see the note on device stress).
+
 ## Results
 
-Comparator and ron bench figures are from the schematic, on the cells of this branch. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse.
+Comparator and ron bench figures are from the schematic. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse. The comparator figures below are from `signoff sim signoff/bairect.toml comparator --samples 0` on this branch, with the cascoded clamp switch. The on-resistance is from the whole run of the tree before it, which the change does not touch.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | path on-resistance (ohm) | 12.08 | 11.21 | 12.56 |
-| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.9 / 80.7 / 31.7 / 30.7 | 116.6 / 101.9 / 48.6 / 36.1 | 113.8 / 63.7 / 22.6 / 26.9 |
-| minimum turn-off threshold (mV) | 52 | 60 | 56 |
-| turn-off delay at 6 mV/ns (ns) | 3.27 | 2.77 | 2.79 |
-| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.185 | 0.226 | 0.155 |
-| turn-on overshoot, VCTL = 1.45 V (V) | 0.434 | 0.514 | 0.321 |
-| shortest pulse, VCTL = 1.45 V (pC) | 42.2 | 63.0 | 31.0 |
-| well margin (mV) | -679 | -655 | -647 |
-| VDDA current, VCTL = 0, per side (uA) | 40.6 | 37.8 | 46.5 |
-| strobe lead before the gate closes, peak 2.2 V / 4.5 V (ns) | 4.68 / 3.45 | 4.68 / 3.53 | 5.12 / 3.66 |
+| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.7 / 77.2 / 32.7 / 33.2 | 116.1 / 100.3 / 48.0 / 37.7 | 113.8 / 62.1 / 26.9 / 28.6 |
+| minimum turn-off threshold (mV) | 52 | 61 | 57 |
+| turn-off delay at 6 mV/ns (ns) | 3.44 | 2.82 | 2.88 |
+| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.217 | 0.178 | 0.113 |
+| turn-on overshoot, VCTL = 1.45 V (V) | 0.442 | 0.505 | 0.341 |
+| shortest pulse, VCTL = 1.45 V (pC) | 40.7 | 62.3 | 29.9 |
+| well margin (mV) | -672 | -638 | -675 |
+| VDDA current, VCTL = 0, per side (uA) | 40.5 | 37.7 | 46.0 |
+| strobe lead before the gate closes, peak 2.2 V / 4.5 V (ns) | 5.25 / 3.45 | 4.35 / 3.42 | 4.77 / 3.83 |
+| highest voltage across a 1.8 V device (V) | 2.20 | 2.19 | 2.17 |
+| highest voltage across a 5 V device (V) | 5.16 | 5.25 | 5.03 |
+
+Against the tree before the clamp change (3.27, 2.77 and 2.79 ns of turn-off delay, 0.434, 0.514 and 0.321 V of overshoot, 42.2, 63.0 and 31.0 pC) the figures move by at most 0.17 ns, 0.02 V and 1.5 pC, within what the bench's 0.8 ns step moves between near-identical circuits.
 
 The VDDA current per side is half of the bench's VDDA current, which includes the 10 uA bias input of each side.
 
@@ -91,9 +97,23 @@ The whole circuit (rectifier bench, schematic, this branch) gives:
 
 None of these runs settled to the 0.5% leveler spread (0.58 to 6.7%).
 
+## Device stress
+
+Two measurements cover every device against its rating, 1.95 V across any two terminals of a 1.8 V device and 5.5 V for a 5 V device. `bairect.stress` flattens the run's netlist, finds each kit device's class from its model name, and takes the largest difference between any two of its terminals over a waveform file of every node that the deck writes (`stress.raw`).
+
+| Bench | Run | Devices |
+|---|---|---|
+| comparator | the 4.5 V case again at a 0.1 ns step, from 0.25 us | the core and the bench's two test comparators |
+| startup | the whole start from rest at 4.5 V and 0.1 mA, at the bench's own step | the whole IP |
+
+The comparator bench's rerun costs about 30 CPU-seconds a corner (77 against 44 s for the whole bench at tt). The start-up bench writes every node only at a 4.5 V peak, and its file holds about 0.5 GB (ss_cold, 41,700 points).
+
+The 5 V devices stay below 5.5 V on the comparator bench (5.03 to 5.25 V, across the tank pins or from the switch gate to the driver, near 315 ns while the tank rings up past its 4.5 V peak). The 1.8 V logic does not stay below 1.95 V, because stack and latch nodes are kicked a few hundred mV outside the rails on fast edges (see the note on device stress).
+
 ## Open issues
 
-- The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge (see the note on the tie release).
+- The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge, and on the rising edge the well sags about 0.2 V below the rail while the pin is 0.4 V above it (see the note on the tie release).
+- The 1.8 V logic sees 2.17 to 2.21 V between its nodes on fast edges, and the strong start reads more at its 2 ns step (see the note on device stress).
 - Turn-on is late (0.32 to 0.51 V of overshoot), and the turn-off delay is 2.8 to 3.3 ns against 1.5 ns. About 2 ns of it is the turn-off detector itself (see the note on the turn-off delay).
 - The shortest pulse is 63 pC at ss_cold against 50 (see the note on the shortest pulse).
 - The detectors are still biased through the whole cycle, at 38 to 47 uA a side from VDDA.
