@@ -46,7 +46,7 @@ def startup(record, meta, folder):
     # The deck writes every node at the strongest field only.
     stressed = {}
     if "stress" in meta.values:
-        for line in stress.report(stress.figures(folder)):
+        for line in stress.report(stress.figures(folder, under="xdut")):
             name, _, value = line.partition(" = ")
             if line.startswith("#"):
                 print(line, file=sys.stderr)

@@ -222,13 +222,15 @@ def worst_pairs(devices, waves, start=0.0):
     return results
 
 
-def figures(folder, start=0.0, netlist="run.sp", raw="stress.raw"):
+def figures(folder, start=0.0, under=None, netlist="run.sp", raw="stress.raw"):
     folder = Path(folder)
     devices = flatten(*read_netlist(folder / netlist))
+    if under:
+        devices = [device for device in devices if device[0].startswith(under.lower() + ".")]
     results = worst_pairs(devices, read_raw(folder / raw), start)
     for name, (value, device, pair) in results.items():
         if device is None:
-            raise StressError(f"{folder / netlist}: no {name} device found")
+            raise StressError(f"{folder / netlist}: no {name} device found{f' under {under}' if under else ''}")
     return results
 
 
@@ -243,23 +245,26 @@ def report(results):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    usage = "usage: python3 -m bairect.stress [--from SECONDS] [DIR] (or SIGNOFF_DIR)"
+    usage = "usage: python3 -m bairect.stress [--from SECONDS] [--under INSTANCE] [DIR] (or SIGNOFF_DIR)"
 
-    # The settling of a preset start is left out with --from.
-    start = 0.0
-    if argv[:1] == ["--from"]:
-        try:
-            start = float(argv[1])
-        except (IndexError, ValueError):
+    # The settling of a preset start is left out with --from, and a bench's
+    # own devices with --under.
+    options = {"--from": None, "--under": None}
+    while argv[:1] and argv[0] in options:
+        if len(argv) < 2:
             print(usage, file=sys.stderr)
             return 2
-        argv = argv[2:]
+        options[argv[0]], argv = argv[1], argv[2:]
+    try:
+        start = float(options["--from"] or 0.0)
+    except ValueError:
+        start = math.nan
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if len(argv) > 1 or not folder or not math.isfinite(start):
         print(usage, file=sys.stderr)
         return 2
     try:
-        results = figures(folder, start)
+        results = figures(folder, start, options["--under"])
     except StressError as error:
         print(f"bairect.stress: {error}", file=sys.stderr)
         return 1

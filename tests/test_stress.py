@@ -91,15 +91,32 @@ def test_window(tmp_path):
     assert stress.figures(path, start=1e-9)["5v"][0] == pytest.approx(1.0)
 
 
+def test_under(tmp_path):
+    path = folder(tmp_path, waves(pin=[0.0, 4.5, 2.0, 0.0], mid=[0.0, 1.0, 2.3, 0.0], out=[1.8, 0.0, 0.0, 0.0]))
+    assert stress.figures(path, under="xdut")["1v8"][0] == pytest.approx(2.3)
+    with pytest.raises(StressError, match="no 5v device found under xdut.xinv"):
+        stress.figures(path, under="xdut.xinv")
+    with pytest.raises(StressError, match="no 1v8 device found under xdu"):
+        stress.figures(path, under="xdu")
+
+
 def test_command_line(tmp_path):
     path = folder(tmp_path, waves(pin=[0.0, 4.5, 2.0, 0.0], mid=[0.0, 1.0, 2.3, 0.0], out=[1.8, 0.0, 0.0, 0.0]))
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(path))
-    result = subprocess.run([sys.executable, "-m", "bairect.stress", "--from", "0"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "bairect.stress", "--from", "0", "--under", "xdut"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[:2] == ["stress_1v8_v = 2.300000", "stress_5v_v = 4.500000"]
     assert lines[3] == "# stress_5v_v at xdut.xshift, terminals g and s"
+
+
+def test_command_line_usage(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path))
+    for arguments in (["--from", "soon"], ["--under"], ["one", "two"]):
+        result = subprocess.run([sys.executable, "-m", "bairect.stress", *arguments], cwd=ROOT, env=environment,
+                                capture_output=True, text=True)
+        assert result.returncode == 2 and result.stdout == "", arguments
 
 
 # INPUTS THAT MUST FAIL

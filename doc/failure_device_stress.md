@@ -5,7 +5,7 @@ The stress rows compare the highest voltage across any two terminals of every 1.
 ## Cause
 
 - `Xclampenable`, the 1.8 V switch under the turn-off clamp diode, had its drain on CLAMPSRC. While the detector is disabled the clamp diode's source follows SENSEOFF, which rises with the pin, so CLAMPSRC reached 3.7 V against a gate at 0 V at a 4.5 V peak (first recorded in the design review).
-- Stack nodes and latch nodes of the comparators' 1.8 V logic are kicked outside the rails on fast edges. On the comparator bench at tt (0.1 ns step, the 4.5 V run, from 0.25 us) ENGAGEMID falls to -0.33 V under ENGAGE at 1.85 V, DONE to -0.40 V (the rearm device's overlap to the opposite pin) and SKIPMID and SETMID to about -0.3 V. The worst pair reads 2.17 to 2.21 V at the three corners.
+- Stack nodes and latch nodes of the comparators' 1.8 V logic are kicked outside the rails on fast edges. On the comparator bench at tt (0.1 ns step, the 4.5 V run, from 0.25 us) ENGAGEMID falls to -0.33 V under ENGAGE at 1.85 V, DONE to -0.40 V (the rearm device's overlap to the opposite pin) and SKIPMID and SETMID to about -0.3 V. The worst pair reads 2.17 to 2.20 V at the three corners.
 - The 2 ns step of the start-up testbench leaves isolated stack nodes free to jump. In the strong start at ss_cold (4.5 V, 0.1 mA, from rest) TRACKMID in the skip latch, a node between two PMOS devices that are both off, stepped from 1.81 to -2.97 V within 0.35 ns at 18.77 us and stayed there, which no capacitive split of 1.8 V edges can do. The comparator bench showed the same kind of jump at its 0.8 ns step (ONMID1 at 2.6 V), and a 0.1 ns step removed it, so the comparator's stress run uses that step.
 
 ## Fix so far
@@ -20,11 +20,13 @@ The stress rows compare the highest voltage across any two terminals of every 1.
 | 2 um 5 V NMOS as the clamp switch | tt: delay 3.27 ns, ss_cold: 3.00 ns | the turn-off delay rose from 2.77 ns at ss_cold |
 | 20 um 5 V NMOS as the clamp switch | ss_cold: delay 2.60 ns, overshoot 0.533 V, shortest pulse 64.9 pC; tt: 2.99 ns, 0.453 V, 46.1 pC | 30 fF more on ON1, so the turn-on was later |
 | 5 V cascode (20 um) over a 4 um 1.8 V switch, kept | ss_cold: 2.82 ns, 0.505 V, 62.3 pC; tt: 3.44 ns, 0.442 V, 40.7 pC | |
-| 5 V cascode (gate VDDA) between the rearm device and DONE | tt: DONE no longer below ground, delay 3.45 ns | not kept, the stack nodes still read 2.16 V |
+| 5 V cascode (gate VDDA) between the rearm device and DONE | tt: stress 2.16 V, delay 3.45 ns | DONE's kick from the opposite pin is gone, the stack nodes remain |
+| the rearm cascode, with the ENGAGE and skip-set stacks in the other order | tt: stress 2.09 V, delay 3.17 ns, overshoot 0.411 V, shortest pulse 45.4 pC | ENGAGEMID and SKIPMID stay in the rails. DONE is still kicked to -0.26 V by DONEB's fall through the keeper's gates |
+| as above, with 18 fF on DONE | tt: stress 2.01 V, delay 3.26 ns, overshoot 0.462 V, shortest pulse 48.8 pC | DONE stays in the rails, ONMID1 reads 2.01 V. The shortest pulse rose by 8 pC, so none of these is kept |
 
 All runs are `signoff sim signoff/bairect.toml comparator --samples 0`, schematic. The turn-off delay moves by up to 0.2 ns between variants that differ only by a few mV at CLAMPSRC. The same circuit read 3.27 ns at the bench's 0.8 ns step and 3.52 ns at a 0.1 ns step, so we read differences below about 0.2 ns as the step's noise.
 
 ## Still open
 
-- The logic's undershoots on the comparator bench (stress_1v8, 2.17 to 2.21 V). A cascode on the rearm device would remove DONE's share, and the stack nodes need their inputs ordered or their swing limited.
+- The logic's undershoots on the comparator bench (stress_1v8, 2.17 to 2.20 V). The attempts above remove most of them but slow the turn-on, so the fix has to come with the turn-on path's own rework. The bench's two test comparators also lift STOP to 2.09 V while disabled, under the ramp test's drive; they are bench devices and are left out with `--under xcore`.
 - The strong start cannot meet stress_1v8_start while the rail itself rises above 1.95 V there (startup_strong_rail_max), and its stack-node jumps need a finer step before they can be told from real overstress.

@@ -41,6 +41,8 @@ The design review asked for a TIE drive that lets go a few hundred mV above VOUT
 - The follower of attempts 2 and 3 fixes that, because it only pulls up. TIE is lifted to 3.3 V by the rising pin and comes back to 0.65 to 0.75 V on the falling edge, where the follower holds it. The falling-edge margin went from -673 to -320 mV. The tie still lets go about 0.15 V below VOUT, because the follower sags under the coupling current, and the well then follows the pin to 1.54 V.
 - The rising edge was already at -477 mV without these changes. As the pin passes the rail the rail-side tie is released, the gate's fall couples the well down by about 0.2 V, and the pin-side tie is not yet on. The 5 V pull-down of attempt 2 is slower than the 1.8 V one, which made that worse.
 
+The rising edge alone keeps the row open. In the bench's 4.5 V case (rerun at a 0.1 ns step for the stress figures, this branch without the attempts) the least margin while the pin rises is -477 mV at tt, -527 mV at ss_cold and -425 mV at ff_hot, against -673, -631 and -672 mV on the falling edge. A release on the falling pin, however early, cannot bring the row above -300 mV until the rising edge is fixed as well.
+
 Attempt 3 also read 3.75 ns of turn-off delay and 0.384 V of overshoot, against 3.44 ns and 0.442 V. None of the three is kept, since the rising edge got worse in each.
 
 ## Next step

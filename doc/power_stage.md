@@ -97,6 +97,8 @@ The whole circuit (rectifier bench, schematic, this branch) gives:
 
 None of these runs settled to the 0.5% leveler spread (0.58 to 6.7%).
 
+With the cascoded clamp switch, `signoff sim signoff/bairect.toml rectifier --corner tt --samples 0` gives at 2.6 V and 2 mA a rail of +14.0 mV, a highest rail of 1.893 V, 73.5% efficiency (73.7% in the whole run of the tree before), no reverse charge, 106.9 uA of quiescent current and a well margin of -565 mV. At 4.5 V and 2 mA it gives +4.4 mV, 2.017 V, 67.9%, 0.13% reverse, 103.1 uA and -634 mV (-627 mV in the whole run).
+
 ## Device stress
 
 Two measurements cover every device against its rating, 1.95 V across any two terminals of a 1.8 V device and 5.5 V for a 5 V device. `bairect.stress` flattens the run's netlist, finds each kit device's class from its model name, and takes the largest difference between any two of its terminals over a waveform file of every node that the deck writes (`stress.raw`).
@@ -110,10 +112,17 @@ The comparator bench's rerun costs about 30 CPU-seconds a corner (77 against 44 
 
 The 5 V devices stay below 5.5 V on the comparator bench (5.03 to 5.25 V, across the tank pins or from the switch gate to the driver, near 315 ns while the tank rings up past its 4.5 V peak). The 1.8 V logic does not stay below 1.95 V, because stack and latch nodes are kicked a few hundred mV outside the rails on fast edges (see the note on device stress).
 
+## Planted faults
+
+| Patch | Row | Effect |
+|---|---|---|
+| `pintie_phase` | `comparator_well_margin` | the pin-side tie follows BELOW instead of ABOVE, so it ties the well to a pin below the rail. Not judged while the row fails on the clean design |
+| `anticipation_tap` | `turnon_early` | the turn-on detector's tap resistor is ten times its length, so the switch closes before the crossing. With it the comparator bench reads -0.010 V at tt and -0.189 V at ff_hot, against 0.217 and 0.113 V without. At ss_cold it still reads +0.089 V (0.178 V without), so the catch rests on tt and ff_hot |
+
 ## Open issues
 
 - The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge, and on the rising edge the well sags about 0.2 V below the rail while the pin is 0.4 V above it (see the note on the tie release).
-- The 1.8 V logic sees 2.17 to 2.21 V between its nodes on fast edges, and the strong start reads more at its 2 ns step (see the note on device stress).
+- The 1.8 V logic sees 2.17 to 2.20 V between its nodes on fast edges, and the strong start reads more at its 2 ns step (see the note on device stress).
 - Turn-on is late (0.32 to 0.51 V of overshoot), and the turn-off delay is 2.8 to 3.3 ns against 1.5 ns. About 2 ns of it is the turn-off detector itself (see the note on the turn-off delay).
 - The shortest pulse is 63 pC at ss_cold against 50 (see the note on the shortest pulse).
 - The detectors are still biased through the whole cycle, at 38 to 47 uA a side from VDDA.

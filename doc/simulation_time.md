@@ -9,6 +9,10 @@ is device evaluation at about four Newton iterations a time point. The
 testbenches use a 2 ns maximum step and the default solver (KLU and Gear
 integration were both slower).
 
+## Device stress
+
+The stress rows add one run to the comparator testbench at each corner, its 4.5 V case again at a 0.1 ns step with every node saved. A comparator run under `time` went from 44 to 77 CPU-seconds at tt (64 s at ff_hot, 81 s at ss_cold), so the three corners add about 1.7 CPU-minutes. The strong start writes its nodes during the run it already makes for `startup_strong_rail_max`, which took 353 CPU-seconds at ss_cold with the write. Its ngspice process grew to about 0.85 GB and its `stress.raw` to about 0.5 GB. The planted fault on `turnon_early` reruns the comparator testbench at each corner, about 3.7 CPU-minutes more.
+
 ## Whole run of this tree
 
 One `signoff run signoff/bairect.toml -j 8` of the tree that the README
