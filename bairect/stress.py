@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-# name, kit model pattern, rating across any two terminals (V)
+# rating classes by kit model name; the ratings themselves are the rows' limits
 CLASSES = (
-    ("1v8", re.compile(r"sky130_fd_pr__\w*_01v8\w*"), 1.95),
-    ("5v", re.compile(r"sky130_fd_pr__\w*g5v0d10v5\w*"), 5.5),
+    ("1v8", re.compile(r"sky130_fd_pr__\w*_01v8\w*")),
+    ("5v", re.compile(r"sky130_fd_pr__\w*g5v0d10v5\w*")),
 )
 KIT_PREFIX = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
@@ -203,14 +203,14 @@ def worst_pairs(devices, waves, start=0.0):
         return waves[node][kept]
 
     pairs = {}
-    results = {name: (-math.inf, None, None) for name, _, _ in CLASSES}
+    results = {name: (-math.inf, None, None) for name, _ in CLASSES}
     for path, cell, nodes in devices:
-        rated = [(name, rating) for name, pattern, rating in CLASSES if pattern.fullmatch(cell)]
+        rated = [name for name, pattern in CLASSES if pattern.fullmatch(cell)]
         if not rated:
             continue
         if len(nodes) != 4:
             raise StressError(f"{path}: {cell} has {len(nodes)} terminals, not 4")
-        name = rated[0][0]
+        name = rated[0]
         for (first, a), (second, b) in itertools.combinations(zip(TERMINALS, nodes), 2):
             if a == b:
                 continue

@@ -167,3 +167,10 @@ def test_port_count(tmp_path):
     (path / "run.sp").write_text(DECK.replace("xdut pin vdd 0 stage", "xdut pin vdd stage"))
     with pytest.raises(StressError, match="2 nodes for stage"):
         stress.figures(path)
+
+
+def test_terminal_count(tmp_path):
+    path = folder(tmp_path, waves(pin=[0.0] * 4, mid=[0.0] * 4, out=[0.0] * 4))
+    (path / "cells.spice").write_text(CELLS.replace("Xshift MID PIN GND GND", "Xshift MID PIN GND"))
+    with pytest.raises(StressError, match="has 3 terminals, not 4"):
+        stress.figures(path)

@@ -18,13 +18,13 @@ The stress rows compare the highest voltage across any two terminals of every 1.
 | Change | Comparator bench | Effect |
 |---|---|---|
 | 2 um 5 V NMOS as the clamp switch | tt: delay 3.27 ns, ss_cold: 3.00 ns | the turn-off delay rose from 2.77 ns at ss_cold |
-| 20 um 5 V NMOS as the clamp switch | ss_cold: delay 2.60 ns, overshoot 0.533 V, shortest pulse 64.9 pC; tt: 2.99 ns, 0.453 V, 46.1 pC | 30 fF more on ON1, so the turn-on was later |
-| 5 V cascode (20 um) over a 4 um 1.8 V switch, kept | ss_cold: 2.82 ns, 0.505 V, 62.3 pC; tt: 3.44 ns, 0.442 V, 40.7 pC | |
+| 20 um 5 V NMOS as the clamp switch | ss_cold: delay 2.60 ns, overshoot 0.533 V, shortest pulse 64.9 pC; tt: 2.99 ns, 0.453 V, 46.1 pC | 30 fF more on ON1, so the turn-on was later. The rectifier at tt, 2.6 V and 2 mA read 74.0% and 109.0 uA of quiescent current, against 73.7% and 106.4 uA before, since ON1 now switches that gate every cycle |
+| 5 V cascode (20 um) over a 4 um 1.8 V switch, kept | ss_cold: 2.82 ns, 0.505 V, 62.3 pC; tt: 3.44 ns, 0.442 V, 40.7 pC | the rectifier at tt, 2.6 V and 2 mA read 73.5% and 106.9 uA |
 | 5 V cascode (gate VDDA) between the rearm device and DONE | tt: stress 2.16 V, delay 3.45 ns | DONE's kick from the opposite pin is gone, the stack nodes remain |
 | the rearm cascode, with the ENGAGE and skip-set stacks in the other order | tt: stress 2.09 V, delay 3.17 ns, overshoot 0.411 V, shortest pulse 45.4 pC | ENGAGEMID and SKIPMID stay in the rails. DONE is still kicked to -0.26 V by DONEB's fall through the keeper's gates |
 | as above, with 18 fF on DONE | tt: stress 2.01 V, delay 3.26 ns, overshoot 0.462 V, shortest pulse 48.8 pC | DONE stays in the rails, ONMID1 reads 2.01 V. The shortest pulse rose by 8 pC, so none of these is kept |
 
-All runs are `signoff sim signoff/bairect.toml comparator --samples 0`, schematic. The turn-off delay moves by up to 0.2 ns between variants that differ only by a few mV at CLAMPSRC. The same circuit read 3.27 ns at the bench's 0.8 ns step and 3.52 ns at a 0.1 ns step, so we read differences below about 0.2 ns as the step's noise.
+All runs are `signoff sim signoff/bairect.toml comparator --samples 0` (and `rectifier --at tank_peak=2.6 --at load_current=2e-3 --samples 0` where named), schematic. The tree before the change gives 73.7% in the same rectifier run. The turn-off delay moves by up to 0.2 ns between variants that differ only by a few mV at CLAMPSRC. The same circuit read 3.27 ns at the bench's 0.8 ns step and 3.52 ns at a 0.1 ns step, so we read differences below about 0.2 ns as the step's noise.
 
 ## Still open
 
