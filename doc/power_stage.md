@@ -65,7 +65,7 @@ The clamp diode's enable switch sits under a 5 V cascode with its gate on VDDA i
 
 ## Results
 
-Comparator and ron bench figures are from the schematic. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse. The comparator figures below are from `signoff sim signoff/bairect.toml comparator --samples 0` on this branch, with the cascoded clamp switch. The on-resistance is from the whole run of the tree before it, which the change does not touch.
+Comparator and ron bench figures are from the schematic. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse. The comparator figures below are from `signoff sim signoff/bairect.toml comparator --samples 0` on this branch, with the cascoded clamp switch (cells of commit 1e14e7a, unchanged since). The on-resistance is from the whole run of the tree before it, which the change does not touch.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -82,7 +82,7 @@ Comparator and ron bench figures are from the schematic. The comparator bench ru
 | highest voltage across a 1.8 V device (V) | 2.20 | 2.19 | 2.17 |
 | highest voltage across a 5 V device (V) | 5.16 | 5.25 | 5.03 |
 
-Against the tree before the clamp change (3.27, 2.77 and 2.79 ns of turn-off delay, 0.434, 0.514 and 0.321 V of overshoot, 42.2, 63.0 and 31.0 pC) the figures move by at most 0.17 ns, 0.02 V and 1.5 pC, within what the bench's 0.8 ns step moves between near-identical circuits.
+Against the tree before the clamp change (3.27, 2.77 and 2.79 ns of turn-off delay, 0.434, 0.514 and 0.321 V of overshoot, 42.2, 63.0 and 31.0 pC) the figures move by at most 0.17 ns, 0.02 V and 1.5 pC, within what the bench's 0.8 ns step moves between near-identical circuits. The pin above the rail at the close moved further (0.185, 0.226 and 0.155 V before), and at ff_hot `turnon_early` keeps 0.113 V.
 
 The VDDA current per side is half of the bench's VDDA current, which includes the 10 uA bias input of each side.
 
@@ -105,12 +105,14 @@ Two measurements cover every device against its rating, 1.95 V across any two te
 
 | Bench | Run | Devices |
 |---|---|---|
-| comparator | the 4.5 V case again at a 0.1 ns step, from 0.25 us | the core and the bench's two test comparators |
+| comparator | the 4.5 V case again at a 0.1 ns step, from 0.25 us | the core (`--under xcore`), without the bench's two test comparators |
 | startup | the whole start from rest at 4.5 V and 0.1 mA, at the bench's own step | the whole IP |
 
 The comparator bench's rerun costs about 30 CPU-seconds a corner (77 against 44 s for the whole bench at tt). The start-up bench writes every node only at a 4.5 V peak, and its file holds about 0.5 GB (ss_cold, 41,700 points).
 
 The 5 V devices stay below 5.5 V on the comparator bench (5.03 to 5.25 V, across the tank pins or from the switch gate to the driver, near 315 ns while the tank rings up past its 4.5 V peak). The 1.8 V logic does not stay below 1.95 V, because stack and latch nodes are kicked a few hundred mV outside the rails on fast edges (see the note on device stress).
+
+In the strong start (`signoff sim signoff/bairect.toml startup --at tank_peak=4.5 --at load_current=1e-4 --samples 0`) the 5 V devices reach 5.28, 5.39 and 5.46 V at ss_cold, tt and ff_hot, across the tank pins while the tank overshoots at onset (`startup_onset_peak`, 5.27 to 5.45 V), which leaves 40 mV to the rating at ff_hot. The 1.8 V figure reads 3.69, 4.27 and 4.76 V, set by isolated stack nodes of the skip latch that jump at the bench's 2 ns step, and the rail itself reaches 2.03 V at ss_cold and 1.95 V at tt. These runs took 353, 575 and 340 CPU-seconds with the post.
 
 ## Planted faults
 
@@ -123,7 +125,7 @@ The 5 V devices stay below 5.5 V on the comparator bench (5.03 to 5.25 V, across
 
 - The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge, and on the rising edge the well sags about 0.2 V below the rail while the pin is 0.4 V above it (see the note on the tie release).
 - The 1.8 V logic sees 2.17 to 2.20 V between its nodes on fast edges, and the strong start reads more at its 2 ns step (see the note on device stress).
-- Turn-on is late (0.32 to 0.51 V of overshoot), and the turn-off delay is 2.8 to 3.3 ns against 1.5 ns. About 2 ns of it is the turn-off detector itself (see the note on the turn-off delay).
-- The shortest pulse is 63 pC at ss_cold against 50 (see the note on the shortest pulse).
+- Turn-on is late (0.34 to 0.51 V of overshoot), and the turn-off delay is 2.8 to 3.4 ns against 1.5 ns. About 2 ns of it is the turn-off detector itself (see the note on the turn-off delay).
+- The shortest pulse is 62 pC at ss_cold against 50 (see the note on the shortest pulse).
 - The detectors are still biased through the whole cycle, at 38 to 47 uA a side from VDDA.
 - The passive start does not reach the 1.45 V it needs (scratch run of the first circuit's core at tt).
