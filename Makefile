@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending clean drives startup-grid passive-rail review-dr3 crossings
+.PHONY: all sim test pytest signoff pending clean drives presets startup-grid passive-rail review-dr3 crossings
 
 all: test
 
@@ -12,6 +12,10 @@ sim:
 # Typed drives, 27 leveled runs of about 3.5 CPU-minutes each
 drives:
 	$(PYTHON) benches/drives.py --force
+
+# Integrator presets, long nominal mismatch runs at each preset condition
+presets:
+	$(PYTHON) benches/presets.py --force
 
 # Outside CI, results under runs/
 startup-grid:

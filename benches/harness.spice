@@ -6,7 +6,15 @@
 * step_at as well.
 .include coil.spice
 .include drives.spice
+.include presets.spice
 .include ../cells/bairect.spice
+
+* SOLVER
+* Gear integration at a 0.5 ns limit, from the convergence check in the
+* simulation-time note. The trapezoidal rule rings on the switch currents and
+* read efficiency 1.3 points low at this limit.
+.param max_step=0.5n first_step=0.2n
+.options method=gear
 
 * DRIVE
 * The starting amplitude is typed in drives.spice for each corner and for the
@@ -49,6 +57,29 @@ Bsettled 0 settled I = V(settled) > 1e-3 || (time > {hold} && V(rail) > {arm_lev
 Csettled settled 0 1p ic=0
 Rsettled settled 0 1t
 Benable enable 0 V = time < {freeze} && ({typed} == 0 || V(settled) > {trim_delay}) ? 1 : 0
+
+* INTEGRATOR PRESET
+* With preset=1 the amplifier's Miller node, stage1 and VCTL start at the
+* state typed in presets.spice for the corner and condition, which
+* benches/presets.py takes from a long nominal run. Each node is pulled to its
+* value through 0.1 S until preset_release and then let go, because .ic is
+* read before the corner can be told from the temperature. A condition
+* missing from the table makes preset_ok zero, and the deck refuses to run.
+.param preset=0 preset_release=20n
+.param miller_cold={presets_ss_cold(drive_peak, drive_load, 1)} miller_typical={presets_tt(drive_peak, drive_load, 1)}
++ miller_hot={presets_ff_hot(drive_peak, drive_load, 1)}
+.param stage1_cold={presets_ss_cold(drive_peak, drive_load, 2)} stage1_typical={presets_tt(drive_peak, drive_load, 2)}
++ stage1_hot={presets_ff_hot(drive_peak, drive_load, 2)}
+.param vctl_cold={presets_ss_cold(drive_peak, drive_load, 3)} vctl_typical={presets_tt(drive_peak, drive_load, 3)}
++ vctl_hot={presets_ff_hot(drive_peak, drive_load, 3)}
+Bpresetmiller 0 xdut.xamp.miller I = {preset} > 0 && time < {preset_release} ?
++ 0.1*((temper < -10 ? {miller_cold} : (temper > 50 ? {miller_hot} : {miller_typical})) - V(xdut.xamp.miller)) : 0
+Bpresetstage1 0 xdut.xamp.stage1 I = {preset} > 0 && time < {preset_release} ?
++ 0.1*((temper < -10 ? {stage1_cold} : (temper > 50 ? {stage1_hot} : {stage1_typical})) - V(xdut.xamp.stage1)) : 0
+Bpresetvctl 0 xdut.vctl I = {preset} > 0 && time < {preset_release} ?
++ 0.1*((temper < -10 ? {vctl_cold} : (temper > 50 ? {vctl_hot} : {vctl_typical})) - V(xdut.vctl)) : 0
+Bpresetok preset_ok 0 V = {preset} == 0 ? 1 :
++ (temper < -10 ? {miller_cold} : (temper > 50 ? {miller_hot} : {miller_typical})) > 0 ? 1 : 0
 
 Xcoil tankp tankn amp bairect_coil cpin={cpin} ramp={ramp}
 Xleveler tankp tankn amp target start enable bairect_leveler

@@ -17,11 +17,14 @@ Iload loadsense 0 pwl(0 0 3u {load_current})
 .csparam low_stop={step_at}
 .save v(acp) v(acn) v(vout) v(amp) v(start) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 rusage totaltime
 
 let acp = v(acp)

@@ -20,11 +20,14 @@ Iload loadsense 0 pwl(0 0 3u {load_current} {step_down} {load_current} {step_dow
 .csparam up_time={step_up}
 .save v(acp) v(acn) v(vout) v(amp) v(start) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 rusage totaltime
 
 let acp = v(acp)

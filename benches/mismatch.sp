@@ -3,23 +3,29 @@ Bairect mismatch bench
 
 * CONDITIONS
 * Typed drive for the tank peak at the corner, preset rail, no leveler, so
-* the rail moves only with the sample's mismatch.
+* the rail moves only with the sample's mismatch. With preset=1 the integrator
+* starts at the nominal state of presets.spice, which does not yet shorten the
+* run (see the note on the mismatch run's settling), so it is off.
 .param tank_peak=2.6 load_current=1e-3 typed=1
 .param drive_peak={tank_peak} drive_load={load_current}
-.param cpin=3p ramp=1u rail_start=1.8 hold=0 freeze=0
+.param cpin=3p ramp=1u rail_start=1.8 hold=0 freeze=0 preset=0 run_time=12u load_ramp=3u
 
 Vtarget target 0 {tank_peak}
 Vload rail loadsense 0
-Iload loadsense 0 pwl(0 0 3u {load_current})
+Iload loadsense 0 pwl(0 0 {load_ramp} {load_current})
 
-.csparam stop_time=12u
-.save v(acp) v(acn) v(vout) v(amp) v(start) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
+.csparam stop_time={run_time}
+.save v(acp) v(acn) v(vout) v(amp) v(start) v(preset_ok) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
+.save v(xdut.xamp.miller) v(xdut.xamp.stage1) v(xdut.vctl)
+
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 
 let acp = v(acp)
 let acn = v(acn)
@@ -30,10 +36,17 @@ let iacn = i(vacn)
 let iout = i(vout)
 let iload = i(vload)
 let ivdda = i(vvdda)
+let miller = v(xdut.xamp.miller)
+let stage1 = v(xdut.xamp.stage1)
+let vctl = v(xdut.vctl)
 if vecmin(v(start)) <= 0
   echo "error: no typed drive for this corner and condition, rerun make drives"
 else
-  wrdata record.txt acp acn vout iacp iacn iout iload ivdda amp
+  if vecmin(v(preset_ok)) <= 0
+    echo "error: no integrator preset for this corner and condition, rerun make presets"
+  else
+    wrdata record.txt acp acn vout iacp iacn iout iload ivdda amp miller stage1 vctl
+  end
 end
 
 let window_start = stop_time - 54/13.56e6

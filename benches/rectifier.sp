@@ -20,12 +20,15 @@ Iload loadsense 0 pwl(0 0 3u {load_current})
 .save v(acp) v(acn) v(vout) v(amp) v(start) v(settled) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 .save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.wellp) v(xdut.xcore.welln)
 
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(settled) > $&stop_count
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 rusage totaltime
 
 let acp = v(acp)

@@ -15,10 +15,12 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
-def command(bench, corner, at, out):
+def command(bench, corner, at, out, samples=None):
     out = Path(out)
     shown = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
     words = ["signoff", "sim", CONFIG, bench, "-j", "1", "--out", str(shown), "--corner", corner]
+    if samples is not None:
+        words += ["--samples", str(samples)]
     for name, value in at.items():
         words += ["--at", f"{name}={value:g}"]
     return words
@@ -34,13 +36,13 @@ def finished(out):
 
 
 # The CPU time is that of signoff and everything it waited for, from /usr/bin/time.
-def simulate(bench, corner, at, out, force=False):
+def simulate(bench, corner, at, out, force=False, samples=None):
     out = Path(out)
     if force or not finished(out):
         out.mkdir(parents=True, exist_ok=True)
         with open(beside(out, ".log"), "w") as log:
             subprocess.run(["/usr/bin/time", "-f", "%U %S", "-o", str(beside(out, ".time"))]
-                           + command(bench, corner, at, out), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+                           + command(bench, corner, at, out, samples), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     return out
 
 

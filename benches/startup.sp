@@ -27,12 +27,15 @@ Rafter after 0 1t
 .csparam stop_time=40u
 .save v(acp) v(acn) v(vout) v(amp) v(start) v(after) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(after) > 10
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 rusage totaltime
 
 let acp = v(acp)

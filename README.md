@@ -55,6 +55,12 @@ of `.ci/run`. A `.ci/run` on a clean clone of the same tree gave the same
 figures in 65.0 minutes on 8 cores and 501 CPU-minutes (see the
 simulation-time note).
 
+The whole-circuit testbenches have since moved from the trapezoidal rule at
+a 2 ns step limit to Gear integration at 0.5 ns, after a convergence check
+(see the simulation-time note). The table below is from the old setting and
+has not been rerun. Single runs at tt move the efficiency at 2.6 V and 2 mA
+to 75.7% and the reverse charge at 4.5 V and 0.1 mA to 5.7%, over its row.
+
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | `function_tt` | at least -40, at most 40 mV | 29.61382 mV | tt | met |

@@ -82,3 +82,32 @@ Neither was done in this change. The testbench is unchanged, and the
 ## Since then
 
 The typed drives were found again on the present circuit (`make drives`), so the runs now sit at their 2.6 V and 4.5 V peaks. With the faster comparator, the peak-hold detector and the skip path into its timer, the whole run reads a `rail_sigma` of 8.6 mV over 20 samples (samples from -7.8 to +20.7 mV, mean +6.7 mV). The runs are still 12 us long, so that figure is also the spread of a transient, and the settling of the integrator has not been measured again on this circuit.
+
+## Preset from a typed table
+
+The harness can now pull the amplifier's Miller node, stage1 and VCTL to a
+typed state for the first 20 ns (`preset=1`). The state is the mean over the
+last 54 cycles of a 30 us nominal mismatch run without a preset, written by
+`benches/presets.py` (`make presets`) into `benches/presets.spice` and
+`runs/presets.txt`, as the drive generator writes the drives. Runs at tt,
+Gear at 2 ns, 1,187 and 948 CPU-seconds:
+
+| Condition | Miller node | stage1 | VCTL | Rail figure, windows ending at 8, 12, 16, 24, 30 us |
+|---|---|---|---|---|
+| 2.6 V, 1 mA | 0.7960 V | 0.7950 V | 0.9761 V | +8.89, +4.72, -1.39, -2.28, -2.49 mV |
+| 4.5 V, 0.1 mA | 0.0638 V | 0.7964 V | 1.5538 V | +52.57, +46.94, +50.44, +51.26, +52.84 mV |
+
+Without a preset the rail at 2.6 V and 1 mA settles at about -2.5 mV and
+reads +4.7 mV at 12 us. At 4.5 V and 0.1 mA it is settled by 8 us within
+the scatter of the skip bursts (about 3 mV).
+
+A nominal run from the preset at 2.6 V and 1 mA (16 us, tt, Gear at 0.5 ns,
+707 CPU-seconds) read -18.9 mV at 6 us, -14.6 at 8, -10.6 at 12 and -8.3 mV
+at 16 us, and its Miller node had moved to 0.775 V. The load ramp and the
+tank's ring-up in the first 3 us pull the integrator away from its preset,
+and it returns with the same 10 us time constant as before, so the preset
+run is further from the settled figure than the plain run. The deck keeps
+`preset=0` and its 12 us length, and the samples were not run from the
+preset. The preset would need the tank and the load to start settled too
+(tank ring-up and load ramp shorter than the integrator can follow), or a
+faster integrator in the amplifier.

@@ -2,12 +2,154 @@
 
 The whole of `.ci/run` is budgeted at 200 CPU-minutes, measured with
 `/usr/bin/time`, and must stay below 240. Almost all of it is whole-circuit
-transient time, at about 10 CPU-seconds a simulated microsecond on the
-schematic of the first circuit. The cost of a run is set by its simulated
-length and by the device count, because three quarters of the analysis time
-is device evaluation at about four Newton iterations a time point. The
-testbenches use a 2 ns maximum step and the default solver (KLU and Gear
-integration were both slower).
+transient time. Three quarters of the analysis time is device evaluation, so
+the cost of a run is set by its simulated length, its device count and the
+number of Newton iterations the solver needs.
+
+## Solver setting
+
+Every whole-circuit testbench (`rectifier`, `startup`, `loadstep`,
+`mismatch`, `line`) now runs with Gear integration and a 0.5 ns step limit,
+set once in the harness (`max_step`, `.options method=gear`). Until this
+change they used the trapezoidal rule at a 2 ns limit.
+
+We compared settings on one rectifier run at tt, 2.6 V and 2 mA (10 us,
+schematic, tree 5acad0e plus the harness change), each under
+`/usr/bin/time` around `signoff sim` while other work shared the machine,
+so CPU times carry about 10% of noise (the two Gear runs at 2 ns below are
+the same computation and differ by 9%).
+
+| Setting | Efficiency | Quiescent | Well margin | Rail | Tank peak | Points accepted, rejected | CPU |
+|---|---|---|---|---|---|---|---|
+| trapezoidal, 2 ns (design review) | 73.7% | 106.4 uA | -560 mV | | | | 345 s |
+| trapezoidal, 0.5 ns | 74.30% | 106.01 uA | -597.9 mV | 13.20 mV | 2.5993 V | 31,714 / 8,418 | 277 s |
+| trapezoidal, 0.125 ns | 75.60% | 103.31 uA | -438.1 mV | 10.10 mV | 2.5852 V | 85,805 / 5,530 | 462 s |
+| trapezoidal damped (xmu 0.3), 1 ns | 75.35% | 103.67 uA | -463.6 mV | 18.76 mV | 2.6078 V | 24,353 / 9,599 | 291 s |
+| trapezoidal damped (xmu 0.3), 0.5 ns | 75.25% | 102.66 uA | -363.1 mV | 17.08 mV | 2.6044 V | 30,623 / 8,679 | 283 s |
+| Gear, 2 ns | 75.66% | 102.65 uA | -442.0 mV | 11.20 mV | 2.5771 V | 48,883 / 21,186 | 461 s |
+| Gear, 2 ns, itl4=25 | identical | | | | | 48,883 / 21,186 | 422 s |
+| Gear, 0.5 ns (chosen) | 75.66% | 102.44 uA | -435.0 mV | 10.76 mV | 2.5867 V | 55,209 / 19,370 | 457 s |
+| Gear, 0.125 ns | 75.58% | 102.64 uA | -436.1 mV | 11.29 mV | 2.5844 V | | 497 s |
+
+- The trapezoidal rule rings on the switch and capacitor currents, so the
+  pin power and the VDDA current depend on the step down to 0.125 ns. At
+  0.5 ns it reads efficiency 1.3 points low and the quiescent current
+  2.7 uA high.
+- Damping the trapezoidal rule (xmu below 0.5) also damps the high-Q tank.
+  The leveler then raises the drive by 3 to 5%, and the rail and well
+  margin move.
+- Gear settles at any limit from 2 ns down. At 2 ns it loses about 10 mV
+  of tank peak in the quiet part of the cycle, which the 0.5 ns limit
+  avoids at the same cost, because Gear's own error control sets most of
+  its steps (0.18 ns on average).
+- The rejected points are error-control rejections and not Newton
+  failures, since a higher Newton limit (itl4) changed no count.
+- Gear costs about 1.4 times the old setting per simulated microsecond
+  (457 s against about 320 s for the trapezoidal rule at 2 ns on this
+  machine, scaled from the review's pair).
+
+## Convergence at the chosen setting
+
+Each whole-circuit testbench at tt, run once at the chosen setting and once
+at a four times finer limit (0.125 ns, Gear), schematic, `--samples 0`,
+this tree's decks. A figure passes when the two runs agree within a tenth of
+the chosen figure's distance to its limit (efficiency within 0.5 points).
+For `mismatch` the figure feeds the sigma row, so its tenth is that of the
+`rail_sigma` margin (12 less 8.6 mV).
+
+| Testbench, condition | Figure (row) | Chosen | Fine | Difference | Tenth of margin | Result |
+|---|---|---|---|---|---|---|
+| `rectifier` 2.6 V, 2 mA | `rail_offset_mv` (rail) | 10.757 | 11.287 | -0.530 | 2.92 | pass |
+| | `efficiency_pct` (efficiency) | 75.657 | 75.579 | +0.078 | 0.5 points | pass |
+| | `reverse_pct` (reverse) | 0 | 0 | 0 | 0.3 | pass |
+| | `quiescent_ua` (quiescent) | 102.44 | 102.64 | -0.20 | 0.76 | pass |
+| | `rail_max_v` (rail_max) | 1.8990 | 1.9005 | -0.0015 | 0.0051 | pass |
+| | `well_margin_mv` (well_margin) | -435.01 | -436.07 | +1.06 | 13.5 | pass |
+| | `settle_pct` (settled) | 0.2373 | 0.2853 | -0.048 | 0.026 | fail |
+| `rectifier` 4.5 V, 0.1 mA | `rail_offset_mv` (rail) | 50.577 | 49.052 | +1.525 | 1.06 | fail |
+| | `reverse_pct` (reverse) | 5.6545 | 7.1828 | -1.528 | 0.27 | fail |
+| | `quiescent_ua` (quiescent) | 92.28 | 92.20 | +0.08 | 1.77 | pass |
+| | `rail_max_v` (rail_max) | 2.0495 | 2.0597 | -0.0102 | 0.0100 | fail |
+| | `well_margin_mv` (well_margin) | -645.29 | -656.92 | +11.63 | 34.5 | pass |
+| | `settle_pct` (settled) | 0.2305 | 0.2294 | +0.001 | 0.027 | pass |
+| `startup` 2.6 V, 1.8 kohm | `rise_us` (startup) | 2.4515 | 2.4509 | +0.0006 | 1.75 | pass |
+| | `final_offset_mv` (function) | 24.655 | 27.737 | -3.082 | 1.53 | fail |
+| | `onset_peak_v` (startup_onset_peak) | 4.0394 | 4.0351 | +0.0043 | 0.046 | pass |
+| | `rail_max_v` (startup_rail_max) | 1.8807 | 1.8886 | -0.0079 | 0.0069 | fail |
+| | `rail_slope_2us_v_per_us` (startup_rising) | 0.5323 | 0.5332 | -0.0010 | 0.052 | pass |
+| `loadstep` 1 mA | `ring_pct` (stability) | 0 | 0 | 0 | 2.5 | pass |
+| | `droop_mv` (droop) | 20.537 | 19.644 | +0.893 | 1.95 | pass |
+| `mismatch` 2.6 V, 1 mA, nominal | `rail_offset_mv` (rail_sigma) | 4.7199 | MISMATCH_FINE | | 0.34 | MISMATCH_RESULT |
+| `line` 2.4 to 4.5 V, 1 mA | `line_mv_per_v` (line) | 11.063 | 10.841 | +0.222 | 0.81 | pass |
+
+CPU of each pair (chosen, fine): `rectifier` 2.6 V 457 and 497 s,
+`rectifier` 4.5 V 306 and 464 s, `startup` 767 and 957 s, `loadstep` 982
+and 1,260 s, `mismatch` 537 and MISMATCH_CPU s, `line` 946 and 1,113 s. The
+`rectifier` runs ended at 10 us, the start-up runs at 19.3 and 19.1 us, the
+others at their fixed lengths (12, 23 and 21 us).
+
+The figures that fail are the ones that follow a limit cycle or a trim
+rather than a settled state.
+
+- At 4.5 V and 0.1 mA the rail is regulated by skip bursts. Which half
+  cycles are skipped in the 54-cycle window depends on small differences
+  in timing, so the farthest cycle average, the reverse charge and the
+  highest rail move with the step. Both runs agree that the reverse row
+  misses there (5.7 and 7.2% against 3), where the signoff run at the old
+  setting read 0.49%.
+- `settle_pct` at 2.6 V and 2 mA is the leveler's residual trim over the
+  window (0.237 and 0.285%, limit 0.5). It follows the exact start of the
+  trim rather than the circuit.
+- The start-up's final offset (24.7 and 27.7 mV) is read 10 us after
+  READY, over the last 54 cycles of a rail that is still moving.
+
+These are listed as open in the pending list. A finer limit would not fix
+them, because the run at 0.125 ns is not settled against a 0.03 ns run
+either for a limit cycle.
+
+## Budget by testbench
+
+CPU-seconds of one run at tt with the chosen setting, measured with
+`/usr/bin/time` around `signoff sim` on this machine while other work shared
+it (the study runs above). The CI column multiplies by the number of runs
+and assumes the other corners and the samples cost the same as the tt run,
+which is an estimate. The block testbenches were not rerun in this change,
+and their figures are the clean-clone CI run's.
+
+| Testbench | Runs in CI | CPU-s a run at tt | CPU-minutes in CI | Source |
+|---|---|---|---|---|
+| `rectifier` | 18 (6 conditions at 3 corners) | 457 at 2.6 V and 2 mA, 306 at 4.5 V and 0.1 mA | 115 | measured at tt, estimated for the rest |
+| `startup` | 12 | 767 (2.6 V, 1.8 kohm) | 153 | measured at tt, estimated for the rest (ss_cold runs longer) |
+| `loadstep` | 6 | 982 (1 mA) | 98 | measured at tt, estimated for the rest |
+| `mismatch` | 40 samples | 537 (nominal, 2.6 V, 1 mA) | 358 | measured nominal, estimated for the samples |
+| `line` | 3 | 946 | 47 | measured at tt, estimated for the rest |
+| whole-circuit testbenches | 79 | | 771 | budget 150 |
+| block testbenches (skip excluded) | | | about 18 | clean-clone CI run, not rerun; budget 15 |
+
+These single runs shared the machine with three other workers, and they
+read high against CI: the old setting's `mismatch` run took 245 s a sample
+in the clean-clone CI run. Scaling that run's split (385 CPU-minutes for
+the whole-circuit testbenches) by the measured 1.4 gives about 540
+CPU-minutes instead. Either figure misses the budget.
+
+The whole-circuit testbenches are estimated at 540 to 771 CPU-minutes,
+against a budget of 150, so the budget is missed by a wide margin. The
+accurate solver adds about 40% to every whole-circuit run. The cuts that
+this change tried and that did not hold are in the note on the mismatch
+run's settling. What remains is structural.
+
+- The mismatch samples (40 runs of 12 us) are the largest item. A preset
+  integrator did not shorten them (see the note on the mismatch run's
+  settling).
+- The load-step and line runs keep their trim phase (11 and 11 us before
+  the step). Shortening them needs an integrator preset at each corner, and
+  the preset must first work on the mismatch run.
+- Fewer devices. With three quarters of the time in device evaluation, the
+  skip latch (69 devices) and the amplifier (58) are the cells to shrink.
+  A faster integrator in the amplifier would shorten every preset run.
+- The typed drives were found with the old setting. With Gear the leveled
+  drive at tt, 2.6 V and 2 mA is 1.876 V against the typed 1.897 V, so
+  `make drives` must be rerun at the chosen setting.
 
 ## Whole run of this tree
 
