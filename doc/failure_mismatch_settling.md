@@ -90,7 +90,8 @@ typed state for the first 20 ns (`preset=1`). The state is the mean over the
 last 54 cycles of a 30 us nominal mismatch run without a preset, written by
 `benches/presets.py` (`make presets`) into `benches/presets.spice` and
 `runs/presets.txt`, as the drive generator writes the drives. Runs at tt,
-Gear at 2 ns, 1,187 and 948 CPU-seconds:
+Gear at 0.5 ns (2.6 V) and 2 ns (4.5 V, made before the limit was chosen),
+1,187 and 948 CPU-seconds:
 
 | Condition | Miller node | stage1 | VCTL | Rail figure, windows ending at 8, 12, 16, 24, 30 us |
 |---|---|---|---|---|

@@ -79,12 +79,12 @@ For `mismatch` the figure feeds the sigma row, so its tenth is that of the
 | | `rail_slope_2us_v_per_us` (startup_rising) | 0.5323 | 0.5332 | -0.0010 | 0.052 | pass |
 | `loadstep` 1 mA | `ring_pct` (stability) | 0 | 0 | 0 | 2.5 | pass |
 | | `droop_mv` (droop) | 20.537 | 19.644 | +0.893 | 1.95 | pass |
-| `mismatch` 2.6 V, 1 mA, nominal | `rail_offset_mv` (rail_sigma) | 4.7199 | MISMATCH_FINE | | 0.34 | MISMATCH_RESULT |
+| `mismatch` 2.6 V, 1 mA, nominal | `rail_offset_mv` (rail_sigma) | 4.7199 | 6.0494 | -1.330 | 0.34 | fail |
 | `line` 2.4 to 4.5 V, 1 mA | `line_mv_per_v` (line) | 11.063 | 10.841 | +0.222 | 0.81 | pass |
 
 CPU of each pair (chosen, fine): `rectifier` 2.6 V 457 and 497 s,
 `rectifier` 4.5 V 306 and 464 s, `startup` 767 and 957 s, `loadstep` 982
-and 1,260 s, `mismatch` 537 and MISMATCH_CPU s, `line` 946 and 1,113 s. The
+and 1,260 s, `mismatch` 537 and 631 s, `line` 946 and 1,113 s. The
 `rectifier` runs ended at 10 us, the start-up runs at 19.3 and 19.1 us, the
 others at their fixed lengths (12, 23 and 21 us).
 
@@ -102,6 +102,8 @@ rather than a settled state.
   trim rather than the circuit.
 - The start-up's final offset (24.7 and 27.7 mV) is read 10 us after
   READY, over the last 54 cycles of a rail that is still moving.
+- The mismatch run's figure (4.7 and 6.0 mV) is read at 12 us while the
+  integrator still settles (see the note on the mismatch run's settling).
 
 These are listed as open in the pending list. A finer limit would not fix
 them, because the run at 0.125 ns is not settled against a 0.03 ns run
