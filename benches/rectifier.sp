@@ -20,12 +20,21 @@ Iload loadsense 0 pwl(0 0 3u {load_current})
 .save v(acp) v(acn) v(vout) v(amp) v(start) v(settled) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 .save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.wellp) v(xdut.xcore.welln)
 
+* SOLVER
+* Gear at 0.5 ns, the converged setting. The trapezoidal rule rings on the
+* switch currents and read efficiency 1.3 to 2 points low at 0.5 to 2 ns.
+.param max_step=0.5n
+.options method=gear
+
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(settled) > $&stop_count
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 rusage totaltime
 
 let acp = v(acp)

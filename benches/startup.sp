@@ -28,6 +28,14 @@ Rafter after 0 1t
 .csparam stress_peak={tank_peak}
 .save v(acp) v(acn) v(vout) v(amp) v(start) v(after) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 
+* SOLVER
+* Trapezoidal at 2 ns, which the convergence check does not clear. The
+* converged setting costs about 1.6 times the CPU, which CI cannot take yet.
+.param max_step=2n
+
+.csparam first_step={first_step}
+.csparam step_limit={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,7 +46,7 @@ stop when v(after) > 10
 if stress_peak > 4.49
   save all
 end
-tran 0.2n $&stop_time 0 2n uic
+tran $&first_step $&stop_time 0 $&step_limit uic
 if stress_peak > 4.49
   write stress.raw
 end
