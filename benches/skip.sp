@@ -98,8 +98,13 @@ let coarse_mv = (levels[0] + levels[1]) / 2
 * periods, 0.2 mV a strobe of each side, and back down over 40. Each side's
 * decision is read at the end of its strobe. The level of a side is FB less
 * VREF at its first skip on the way up, and a clean latch changes its
-* decision exactly twice. A sample runs the way up only.
+* decision exactly twice. A sample settles for half as long, which moves
+* every sample's level alike, and runs the way up only, to keep the bench
+* within its CI budget.
 let settle = 5n + 20 * period_value
+if sample > 0
+  let settle = 5n + 10 * period_value
+end
 let ramp_top = settle + 40 * period_value
 let ramp_end = ramp_top + 40 * period_value
 let run_end = ramp_end

@@ -7,18 +7,18 @@ The control blocks run from VDDA and sit outside the drawn core: the error ampli
 ```
 xbias     IBIAS VDDA GND NB ICP ICN                            bairect_bias
 xdivider  VDDA FB GND                                          bairect_divider
-xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE bairect_amp
-xskip     VDDA GND PD1 PD2 STROBEP STROBEN SKIP ACTIVE SKIPRANGE         bairect_skip
+xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF       bairect_amp
+xskip     VDDA GND FB VREF STROBEP STROBEN SKIP ACTIVE                bairect_skip
 xstartup  VDDA GND ACP ACN VREF ACTIVE READY SOFT NB           bairect_startup
 ```
 
-The skip latch no longer sees FB and VREF. It copies the amplifier pair's drain currents from PD1 and PD2 and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. SKIPRANGE is a logic level from the amplifier to the skip latch, high while VCTL is near the upper clamp or SOFT is high. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
+The skip latch compares FB with VREF directly and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
 
 ## Error amplifier
 
-The amplifier is a two-stage Miller design. The core pair (four 4 um by 2 um units a side, common centroid with two dummies) idles at 1 uA. Both pair drains are PMOS diodes (W 8 um, L 4 um), so the skip latch can copy either drain current, and the first stage is a symmetrical OTA: quarter copies of the two diodes (W 4 um, L 8 um, the same area) meet at the first-stage output `stage1`, the FB side through an NMOS mirror. A wide PMOS drives VCTL against a 6 uA sink. The Miller network is 4 pF in series with 1.2 Mohm, which keeps the zero near 34 kHz and gives a gain of +14.4 dB above it (amp bench, tt). The first circuit's 20 pF and 240 kohm gave -2.9 dB, too little for the 0.2 to 0.8 mA of delivered current that a volt of VCTL moves at 2 mA (see the note on the loop limit cycle). FB above VREF raises VCTL.
+The amplifier is a two-stage Miller design. The core pair (four 4 um by 2 um units a side, common centroid with two dummies) idles at 1 uA. Both pair drains are PMOS diodes (W 8 um, L 4 um), and the first stage is a symmetrical OTA: quarter copies of the two diodes (W 4 um, L 8 um, the same area) meet at the first-stage output `stage1`, the FB side through an NMOS mirror. A wide PMOS drives VCTL against a 6 uA sink. The Miller network is 4 pF in series with 1.2 Mohm, which keeps the zero near 34 kHz and gives a gain of +14.4 dB above it (amp bench, tt). The first circuit's 20 pF and 240 kohm gave -2.9 dB, too little for the 0.2 to 0.8 mA of delivered current that a volt of VCTL moves at 2 mA (see the note on the loop limit cycle). FB above VREF raises VCTL.
 
-Two dummy copies on PD1 stand for the two tail copies on PD2, so both drain nodes have the same pole (about 50 ns). The dummies conduct to ground, because a dummy with its channel inverted carries twice the gate capacitance of a working copy.
+Two dummy copies on PD1 stand for the two tail copies on PD2, so both drain nodes have the same pole (about 50 ns while the former skip latch's copies also loaded them). The dummies conduct to ground, because a dummy with its channel inverted carries twice the gate capacitance of a working copy.
 
 ### Adaptive tail
 
@@ -40,7 +40,6 @@ The clamps act on `stage1`, not on VCTL, so the Miller loop stays closed while c
 - While SKIP is high, 1.5 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up towards the upper clamp. A skipped half cycle moves VCTL by one bounded step.
 - While ACTIVE is low, VCTL is tied to VDDA and the Miller node to one NMOS threshold, so the capacitor holds most of the rail at handover.
 - While SOFT is high and SKIP is low, 0.8 uA is pushed into the Miller node (below the zero resistor), which walks VCTL down to the lower clamp. The push pauses while SKIP is high, so a load that the skip latch holds during soft start leaves VCTL near its working point.
-- SKIPRANGE rises when VCTL comes within 0.08 to 0.16 V of the upper clamp (amp bench: 1.418, 1.388 and 1.459 V at tt, ss_cold and ff_hot, against clamps of 1.546, 1.471 and 1.620 V). A PMOS diode one gate drop below VDDA and a wide NMOS from VCTL onto it repeat the drops that set the clamp, so the sense follows it over the corners. SOFT also raises SKIPRANGE.
 
 A hold current step still reaches VCTL through the Miller capacitor before the second stage reacts, so 2 pF of MIM on VCTL keeps that edge to a few tens of mV.
 
@@ -72,35 +71,55 @@ The slower VCTL moves at tt and ff_hot (3.4 to 6.1 us for 0.3 V, against 1 to 4 
 
 ## Skip latch
 
-The skip decision is a strobed latch on copies of the amplifier pair's drain currents, so the skip level and the regulation point share the pair's offset. It has no input pair of its own and no hysteresis. SKIP is held low while SKIPRANGE is low, since the latch sees the rail 130 to 190 ns late and at full load removed three to five pulses at a time.
+The skip decision is taken on FB against VREF by two clocked latches, one on each comparator's strobe. A latch evaluates while its strobe is high and resets while it is low, so each decision lasts exactly as long as its own strobe, and one strobe can hand over to the other with no gap between them. A decision sees the rail of the half cycle that it gates, since FB follows the rail through the divider's capacitors within a few ns and the latch decides about 1 ns after the strobe.
 
-- Two PMOS copies of the PD1 and PD2 diodes (the diode geometry, 0.5 uA each at idle) feed a preamplifier through cascodes with grounded gates. The PD2 copy is 4% wider, which sets the skip level about 1 mV above the regulation point at FB.
-- The preamplifier loads are NMOS diodes with cross-coupled devices at three quarters of their size, a gain of about four.
-- A PMOS-input latch decides at each rising edge of STROBEP or STROBEN. Each edge makes its own evaluation pulse of a few ns, since the comparators may hand one strobe straight to the other.
-- The latch inputs are held on 100 fF while the latch decides. The sampling switches open with the pulse and close only after the latch has been reset.
-- `decidea` pulls SKIP low and `decideb`, through one inverter, pulls it high. A weak keeper holds SKIP until the next strobe, and SKIP is held low while ACTIVE or SKIPRANGE is low.
+- Each latch is a StrongARM stage: an NMOS input pair (W 16 um, L 0.5 um, 8 um2 a side for offset), cross-coupled NMOS and PMOS, and reset PMOS on the outputs and the inner nodes. The tail is switched by the strobe through a foot device on ACTIVE, which both latches share, so SKIP stays low in passive mode.
+- The reference side reaches VREF through 100 kohm and sits on 4 pF of MIM, the capacitance that FB sees from the divider. Both inputs then take the same kick from the latch at every strobe, and the resistor keeps the kicks off the amplifier pair.
+- SKIP is a NAND of the two FB-side outputs, which are high while reset. The gate trips well below half of VDDA, so a latch that has not resolved, or the common-mode droop of both outputs early in a decision, leaves SKIP low and the pulse is delivered.
+- The reference-side outputs carry dummy devices of the NAND's gate size, and every output carries 18 fF of MIM (see the note on skip decisions and the time step).
+
+SKIP still drives the amplifier's skip hold, which walks VCTL to the upper clamp while skipping, and the soft-start pause. The latch has no hysteresis and no range gate. At full load the decision is taken at the minimum of the rail's sawtooth, below the skip level, so it does not skip there.
 
 | Figure (skip bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level above VREF at FB, rising ramp, mV | 2.10 | 4.58 | 1.42 |
-| level above VREF at FB, last fall on the falling ramp, mV | 4.16 | -3.96 | 3.53 |
-| SKIP edges on the ramp | 36 | 2 | 60 |
-| strobe to SKIP rising, 5 mV above the level, ns | 1.20 | 4.69 | 0.76 |
-| strobe to SKIP falling, 5 mV below the level, ns | 1.12 | 4.25 | 0.73 |
-| highest SKIP while ACTIVE is low, mV | 0.7 | 1.0 | 4.4 |
-| supply current, FB below the level, uA | 6.85 | 6.16 | 8.41 |
-| supply current while skipping, uA | 7.27 | 5.94 | 9.06 |
+| level above VREF at FB, strobes running, mV | 1.07 | 0.83 | 1.36 |
+| level from the short runs from rest, mV | 0.47 | 0.63 | 0.16 |
+| decision changes on the slow ramp, either latch | 2 | 2 | 2 |
+| strobe to SKIP rising, from reset, ns | 0.90 | 1.11 | 0.76 |
+| strobe to SKIP high again at the handover, ns | 0.87 | 1.07 | 0.77 |
+| handover strobe to SKIP falling, ns | 0.44 | 0.57 | 0.36 |
+| highest SKIP while ACTIVE is low, mV | 0.26 | 0.22 | 0.34 |
+| highest SKIP at a 1.2 V supply and rail, mV | 0.38 | 0.23 | 0.51 |
+| supply current, delivering, uA | 4.43 | 4.22 | 5.00 |
+| supply current, skipping, uA | 6.65 | 6.16 | 7.07 |
 
-Over 20 samples at tt the rising level has a sigma of 2.79 mV (mean -1.0 mV, range -7.6 to 3.0 mV), read from the sample logs of the skip bench: the row itself was not judged, because two samples lost their delay measure when the toggling put the first rising edge far from the middle of the band. The delay steps have since been centred between the rising and falling levels. The lowest sample sits at the start of the ramp, so its level may lie lower still.
+These are from `signoff sim signoff/bairect.toml skip --corner CORNER --samples 0` of commit 5e30e0d (schematic). The levels are quantised to 0.2 mV by the ramp.
 
-The bench drives the rail through the divider and runs the amplifier with its pair, so the copies see the pair's real drain currents and the amplifier's skip hold. The strobes come from bench sources through 1 kohm with 0.2 ns edges, one per half cycle at 13.56 MHz, each falling as the other rises. The level is FB less VREF at the first SKIP edge of a rail ramp of 3 mV/us. The delay runs from a strobe at the latch pin to SKIP, each way, with FB 5 mV beyond the middle of the rising and falling levels and the copies settled (the strobes pause for 1 us around each FB step). The output load is 40 fF.
+The bench drives FB from a rail source through an ideal copy of the divider (two 450 kohm halves with 2 pF across each), and VREF through 10 kohm, each with 0.3 pF for the amplifier pair's gates and the wire. The strobes come from bench sources through 1 kohm with 0.2 ns edges, one per half cycle at 13.56 MHz, each falling as the other rises. The bench runs in about 25 to 45 CPU-seconds a corner:
+
+- A bisection of eight short runs a side, two periods of strobes from rest each, finds the level to 0.3 mV.
+- The strobes then run 1.5 us (0.75 us in a mismatch sample) with FB 4 mV below that level, so that the kicks settle on FB and the reference, and FB ramps up by 8 mV over 40 periods and back over 40. The level of a side is FB less VREF at its first skip on the way up, and `threshold_mv` is the mean of the two sides. `ramp_edges` is the larger count of decision changes of either latch, read at the end of each strobe, and a latch that chatters shows more than two. A mismatch sample runs the bisection and the way up only.
+- The delay run holds FB 5 mV above the level for two periods and steps it 5 mV below during the fifth strobe. The delays run from the strobe at the latch pin to SKIP at half of VDDA, and the largest of the three is `delay_ns`.
+- Passive mode, a 1.2 V supply and rail, and the supply current delivering and skipping are each a run of two periods.
+
+The short runs from rest read a level up to 1.2 mV below the ramp, because the kicks of a running latch move FB and the reference slightly differently (see the note on the skip level and the kicks).
+
+### Whole circuit at light load
+
+| Figure (rectifier bench, 4.5 V tank peak, 0.1 mA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst cycle average from 1.8 V, mV | +14.0 | +27.4 | +12.3 |
+| highest rail, V | 1.852 | 1.860 | 1.821 |
+| charge pulses in the window (half cycles) | 52 of 107 | 44 of 108 | 50 of 107 |
+| rail step of one pulse, mV | 18.6 to 19.7 | 20 to 24 | 14.7 to 17 |
+
+Every pulse that carries charge follows a decision on a rail below the skip level, and the next decision skips (commit 5e30e0d, schematic, figures from the saved gate voltages). The half cycles counted as conducting include gate dips of 1 to 2 ns that carry no charge. In those the comparator had begun to turn on as SKIP rose and stopped at once. At ss_cold a pulse was twice followed by a second one on a rail about 10 mV above the level (see the note on skip decisions and the time step).
 
 ### Open points
 
-- Both transients of the bench are limited to a 0.1 ns step. With the default limit of 1 ns the threshold and the edge count followed the step (see the note on the skip bench's time step). In the whole run the level is 1.69, 1.21 and 2.12 mV at tt, ss_cold and ff_hot, and the ramp gives exactly two edges at tt and ss_cold but 22 at ff_hot, a count that still moves with the step below 0.1 ns.
-- At ss_cold the decision takes 4.3 ns. The held inputs sit near the NMOS load's gate voltage, which leaves the PMOS latch inputs little overdrive at -40 C. Low-threshold inputs brought the delay below 1 ns but made the latch chatter, and are not kept.
-- In the whole circuit at ss_cold, 4.5 V and 2 mA, SKIP stayed high for about 0.4 us while FB fell from 0.92 to 0.71 V, and the rail sagged to 1.46 V every 1 to 1.5 us (rectifier, ss_cold, schematic, scratch run of the peak-hold detector). This is not traced. The same point reads +20.3 mV in the whole run.
-- The supply current is 7.3 to 8.3 uA against the 6 uA budget. The copies take 1 uA, and we estimate that most of the rest is switching at 27 MHz in the edge pulses, the latch and the hold capacitors.
+- The level does not yet follow the amplifier's integrator, so the mean rail in skip mode is the skip level plus half a pulse step (+5 mV at tt and ff_hot, +8 mV at ss_cold in the runs above) and moves with the latch's offset. The attempts are in the note on integral action in skip mode.
+- At ss_cold, 4.5 V and 1 mA the rail reads -53.2 mV with rail_max_v 1.915 V (rectifier bench, estimated drive, commit 5e30e0d). Runs of four to nine pulses alternate with two or three skipped half cycles, each of which costs the rail 20 mV at that load. See the note on the hand-over at ss_cold.
+- The whole-circuit testbench resolves some decisions wrongly at ss_cold, where its time step reaches 0.75 ns during a decision.
 
 ## Start-up and overdrive detector
 
@@ -190,7 +209,7 @@ IBIAS feeds a unit diode whose gate is NB, through 37 kohm of poly so that kicks
 | Block | Current, uA | Run |
 |---|---|---|
 | amplifier | 11.2 | amp bench, tt |
-| skip latch, strobes at 13.56 MHz | 7.46 | skip bench, tt |
+| skip latch, strobes at 13.56 MHz, delivering | 4.43 | skip bench, tt |
 | start-up and overdrive detector | 3.52 | overdrive bench, tt |
 | divider | 2.00 | divider bench, tt |
 | bias tree, own | 2.01 | amp bench, tt |
@@ -198,7 +217,7 @@ IBIAS feeds a unit diode whose gate is NB, through 37 kohm of poly so that kicks
 
 ## Not yet shown
 
-- A rail within 40 mV at light load. The skip decision lags FB by five half cycles (see the skip latency note), and the whole circuit at 4.5 V and 0.1 mA reads +100.7 mV, with rail_max_v 1.933 V (rectifier bench, tt, scratch merge with the comparator branch, schematic).
+- The rail at light load with the skip level following the amplifier's integrator (see the skip latch's open points). With the present latch the rail is within 40 mV at 4.5 V and 0.1 mA at every corner, but not at ss_cold, 4.5 V and 1 mA.
 - The loop with the rectifier's own gain from VCTL to rail current at 2 mA, and at ss_cold and ff_hot. At 1 mA and tt the load step rings 0% and droops 24.9 mV after the step back up (loadstep bench, tt, scratch merge with the comparator branch, schematic).
 - The READY level under mismatch. The detector bench has no sampled row yet.
 - VCTL moving 0.3 V within 2 us for FB errors below about 50 mV, and at tt and ff_hot for any error.

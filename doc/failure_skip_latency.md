@@ -50,3 +50,7 @@ At ss_cold the decision takes 4.7 ns and the level reads 4.57 mV, against 1.5 ns
 | ff_hot | 3.90 (was 1.41) | 82 (was 52) | 18.0 (was 0.77) |
 
 The change was dropped. We did not find out why the delay grew to 18 ns at tt and ff_hot, and only the worse of the two delay steps was read. The ss_cold run was a copy of the bench with its corner header, the other two were `signoff sim`. A latch whose inputs sit at a level that suits all three corners (for example an NMOS-input latch fed through level-shifting followers) is still to be tried.
+
+## Fix
+
+The latch now compares FB with VREF directly, one clocked latch on each strobe, and decides 0.76 to 1.11 ns after its strobe (skip bench, three corners, commit 5e30e0d). The amplifier pair's drains no longer carry the copies. At 4.5 V and 0.1 mA every pulse that carries charge now follows a decision on a rail below the level, and the rail reads +14.0, +27.4 and +12.3 mV at tt, ss_cold and ff_hot, with rail_max_v 1.852, 1.860 and 1.821 V (rectifier bench, commit 5e30e0d). The remaining spread at ss_cold is described in the note on skip decisions and the time step.
