@@ -23,7 +23,7 @@ Rfeedback stepped FB 225k
 
 * AMPLIFIER UNDER TEST
 Xpair PD1 PD2 FB VREF PTAIL 0 bairect_pair
-Xamp ampsupply 0 PD1 PD2 PTAIL VCTL SKIP ampsupply NB 0 VREF bairect_amp
+Xamp ampsupply 0 PD1 PD2 PTAIL VCTL SKIP ampsupply NB 0 VREF SKIPRANGE bairect_amp
 
 * SKIP
 * Held low until the last transient, which sets its pulses by alter.
@@ -33,10 +33,11 @@ Rskip skipdrive SKIP 1k
 * LOAD: VCTL INPUTS OF TWO COMPARATORS
 Cload VCTL 0 0.2p
 Xgate 0 VCTL 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Crange SKIPRANGE 0 20f
 
 .control
 set num_threads=1
-save v(VCTL) v(FB) v(VDDA) i(Vamp) i(Vbiassense) i(Vcomparatorp) i(Vcomparatorn)
+save v(VCTL) v(FB) v(VDDA) v(SKIPRANGE) i(Vamp) i(Vbiassense) i(Vcomparatorp) i(Vcomparatorn)
 
 * OFFSET: THE TAP THAT PUTS VCTL MID-RANGE
 dc Vfeedback 0.894 0.906 20u
@@ -87,6 +88,14 @@ meas dc amp_upper find v(VCTL) at=0.95
 echo "lower_clamp_v = $&amp_lower"
 echo "upper_clamp_v = $&amp_upper"
 
+* VCTL WHERE THE SKIP RANGE BEGINS
+* The lowest VCTL with SKIPRANGE high, on a finer sweep up to the upper clamp.
+dc Vfeedback 0.899 0.96 0.25m
+let range_high = v(SKIPRANGE) gt 0.9
+let range_vctl = v(VCTL) + 10 * (1 - range_high)
+let skip_range_v = vecmin(range_vctl)
+echo "skip_range_v = $&skip_range_v"
+
 * LARGE-SIGNAL STEPS OF 50 MV FROM MID-RANGE
 tran 20n 70u
 meas tran amp_start find v(VCTL) at=29.9u
@@ -103,8 +112,7 @@ echo "down_us = $&down_us"
 echo "up_us = $&up_us"
 echo "peak_ua = $&peak_ua"
 
-* SKIP: ONE SKIPPED HALF CYCLE, THEN 1 US OF SKIPPING
-* The amplifier has no skip hold, so both should leave VCTL where it was.
+* SKIP HOLD: ONE SKIPPED HALF CYCLE, THEN 1 US OF SKIPPING
 meas tran amp_rail find v(VDDA) at=1u
 alter @Vskipsource[pwl] = [ 0 0 10u 0 10.001u $&amp_rail 10.038u $&amp_rail 10.039u 0 15u 0 15.001u $&amp_rail 16u $&amp_rail 16.001u 0 ]
 tran 10n 17u

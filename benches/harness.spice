@@ -75,6 +75,11 @@ Crail rail 0 2n ic={rail_start}
 * speed-up capacitors then put FB at 1.8 V for over a microsecond.
 .ic v(xdut.fb)={rail_start/2} v(VDDA)={rail_start} v(VOUT)={rail_start} v(rail)={rail_start}
 
+* The skip latch's reference sits behind 100 kohm and 4 pF. From 0 V it would
+* take about 1 us to reach VREF, and the latch would skip every half cycle
+* meanwhile. VREF is present from the start in every deck.
+.ic v(xdut.xskip.vreflocal)=0.9
+
 * The bias line takes about 0.6 us to charge from 0 V, and meanwhile the
 * handover detector's output sink wins over its starved tail and drops ACTIVE
 * for about 0.15 us. A preset run starts it near its level instead.

@@ -33,8 +33,8 @@ Xstartup detectorsupply 0 ACP ACN VREF ACTIVE READY SOFT NB SKIP bairect_startup
 * LOAD: AMPLIFIER WITH ITS PAIR AND DIVIDER, SKIP LATCH WITHOUT STROBES
 Xdivider VDDA FB 0 bairect_divider
 Xpair PD1 PD2 FB VREF PTAIL 0 bairect_pair
-Xamp VDDA 0 PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF bairect_amp
-Xskip VDDA 0 FB VREF 0 0 SKIP ACTIVE bairect_skip
+Xamp VDDA 0 PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE bairect_amp
+Xskip VDDA 0 FB VREF 0 0 SKIP ACTIVE SKIPRANGE bairect_skip
 Cvctl VCTL 0 0.2p
 Cskip SKIP 0 40f
 Cactive ACTIVE 0 50f

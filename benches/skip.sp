@@ -25,6 +25,12 @@ Cfb FB 0 0.3p ; amplifier pair gates and wire
 Vactive activesource 0 pwl(0 {vdd} 1 {vdd})
 Ractive activesource ACTIVE 1k
 
+* SKIP RANGE
+* The latch is judged with VCTL in its skip range, so the range input comes
+* from the bench. One run holds it low.
+Vrange rangesource 0 pwl(0 {vdd} 1 {vdd})
+Rrange rangesource SKIPRANGE 1k
+
 * STROBES
 * One per half cycle of the tank through the comparator's output impedance.
 * Each falls as the other rises, the worst case the comparators allow.
@@ -37,7 +43,7 @@ Cstrobep STROBEP 0 40f
 Cstroben STROBEN 0 40f
 
 * LATCH UNDER TEST
-Xskip skipsupply 0 FB VREF STROBEP STROBEN SKIP ACTIVE bairect_skip
+Xskip skipsupply 0 FB VREF STROBEP STROBEN SKIP ACTIVE SKIPRANGE bairect_skip
 
 * LOAD: SKIP INPUTS OF TWO COMPARATORS, THE AMPLIFIER, WIRE
 Cload SKIP 0 50f
@@ -228,6 +234,16 @@ if sample = 0
   let passive_skip_v = store[6]
   echo "passive_skip_v = $&passive_skip_v"
   alter @Vactive[pwl] = [ 0 $&vdd_value 1 $&vdd_value ]
+
+* BELOW THE SKIP RANGE: SKIPRANGE LOW, FB ABOVE THE LEVEL, STROBES RUNNING
+  alter @Vrange[pwl] = [ 0 0 1 0 ]
+  tran 0.05n 160n 0 0.1n
+  meas tran skip_blocked max v(SKIP) from=2n to=160n
+  let store[8] = skip_blocked
+  destroy all
+  let blocked_skip_v = store[8]
+  echo "blocked_skip_v = $&blocked_skip_v"
+  alter @Vrange[pwl] = [ 0 $&vdd_value 1 $&vdd_value ]
 
 * LOW SUPPLY: VDDA AND THE RAIL AT 1.2 V, NEAR THE FALLING HANDOVER LEVEL
 * FB is then far below VREF, and the latch must deliver at every strobe.

@@ -1,4 +1,4 @@
-.subckt bairect_amp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF
+.subckt bairect_amp VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE
 
 * FIRST STAGE: TAIL AND DIODE LOADS
 * The pair idles at 1 uA and both drains are PMOS diodes, so the skip latch
@@ -127,4 +127,27 @@ Xskipinvertn skipb SKIP GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 Xsoftoff softbias SOFT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsoftdiode softbias softbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsoftout miller softbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.4x, 0.8 uA
+
+* SKIP RANGE
+* SKIPRANGE is high while VCTL is within about 0.1 V of the upper clamp, or
+* while SOFT is high, and the skip latch acts only then. Without it the latch
+* skipped through a light load while the load ramped on, the skip hold drove
+* VCTL to the clamp, and at 2.4 V and 2 mA the rail sat 115 mV low. The
+* upper clamp is set by the driver's gate drop and an NMOS threshold, so the
+* sense repeats both: a PMOS diode one drop below VDDA, and an NMOS from VCTL
+* onto it.
+Xrangediode rangeref rangeref VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrangesink rangeref NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; quarter unit, 0.25 uA
+Xrangeload rangesense rangeref VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrangesense rangesense VCTL rangeref GND sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide, trips 0.1 V below the clamp
+* rangesense falls only to rangeref, so the next PMOS mirrors the diode
+* once it is there, against a smaller sink.
+Xrangedetect rangeout rangesense VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1.7 times the diode
+Xrangeoutsink rangeout NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eighth unit
+Xrangenorpa rangemid rangeout VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, the input moves slowly
+Xrangenorpb rangeb SOFT rangemid VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangenorna rangeb rangeout GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangenornb rangeb SOFT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangeoutp SKIPRANGE rangeb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrangeoutn SKIPRANGE rangeb GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

@@ -1,4 +1,4 @@
-.subckt bairect_skip VDDA GND FB VREF STROBEP STROBEN SKIP ACTIVE
+.subckt bairect_skip VDDA GND FB VREF STROBEP STROBEN SKIP ACTIVE SKIPRANGE
 
 * REFERENCE INPUT
 * The latch kicks both input gates by the same charge at every strobe. FB
@@ -9,7 +9,10 @@ Xreffilter VREF vreflocal GND sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100
 Xrefhold vreflocal GND sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF, as FB
 
 * ENABLE
-Xfoot foot ACTIVE GND GND sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; shared by both tails
+* Both tails are off while passive and while VCTL is below its skip range,
+* so the outputs stay reset and SKIP low.
+Xfoot foot ACTIVE footmid GND sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; shared by both tails
+Xfootrange footmid SKIPRANGE GND GND sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LATCH ON STROBEP
 * Each strobe clocks its own latch, so a decision lasts exactly as long as its
