@@ -7,12 +7,12 @@ The control blocks run from VDDA and sit outside the drawn core: the error ampli
 ```
 xbias     IBIAS VDDA GND NB ICP ICN                            bairect_bias
 xdivider  VDDA FB GND                                          bairect_divider
-xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF       bairect_amp
-xskip     VDDA GND FB VREF STROBEP STROBEN SKIP ACTIVE                bairect_skip
+xamp      VDDA GND PD1 PD2 PTAIL VCTL SKIP ACTIVE NB SOFT VREF SKIPRANGE bairect_amp
+xskip     VDDA GND FB VREF STROBEP STROBEN SKIP ACTIVE SKIPRANGE         bairect_skip
 xstartup  VDDA GND ACP ACN VREF ACTIVE READY SOFT NB           bairect_startup
 ```
 
-The skip latch compares FB with VREF directly and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
+The skip latch compares FB with VREF directly and decides at each rising edge of STROBEP or STROBEN, the comparators' strobes. SOFT is a logic level between the detector and the amplifier, high during soft start and in dropout. SKIPRANGE is a logic level from the amplifier to the skip latch, high while VCTL is near the upper clamp or SOFT is high. NB is the gate line of a 1 uA unit sink (nfet_01v8, W 2 um, L 4 um), and every NMOS sink in the amplifier and detector is a ratio of that unit.
 
 ## Error amplifier
 
@@ -40,6 +40,7 @@ The clamps act on `stage1`, not on VCTL, so the Miller loop stays closed while c
 - While SKIP is high, 1.5 uA is drawn from the Miller node (below the zero resistor), which walks VCTL up towards the upper clamp. A skipped half cycle moves VCTL by one bounded step.
 - While ACTIVE is low, VCTL is tied to VDDA and the Miller node to one NMOS threshold, so the capacitor holds most of the rail at handover.
 - While SOFT is high and SKIP is low, 0.8 uA is pushed into the Miller node (below the zero resistor), which walks VCTL down to the lower clamp. The push pauses while SKIP is high, so a load that the skip latch holds during soft start leaves VCTL near its working point.
+- SKIPRANGE rises when VCTL comes within 0.08 to 0.16 V of the upper clamp (amp bench: 1.418, 1.388 and 1.459 V at tt, ss_cold and ff_hot, against clamps of 1.546, 1.471 and 1.620 V). A PMOS diode one gate drop below VDDA and a wide NMOS from VCTL onto it repeat the drops that set the clamp, so the sense follows it over the corners. SOFT also raises SKIPRANGE.
 
 A hold current step still reaches VCTL through the Miller capacitor before the second stage reacts, so 2 pF of MIM on VCTL keeps that edge to a few tens of mV.
 
@@ -76,31 +77,33 @@ The skip decision is taken on FB against VREF by two clocked latches, one on eac
 - Each latch is a StrongARM stage: an NMOS input pair (W 16 um, L 0.5 um, 8 um2 a side for offset), cross-coupled NMOS and PMOS, and reset PMOS on the outputs and the inner nodes. The tail is switched by the strobe through a foot device on ACTIVE, which both latches share, so SKIP stays low in passive mode.
 - The reference side reaches VREF through 100 kohm and sits on 4 pF of MIM, the capacitance that FB sees from the divider. Both inputs then take the same kick from the latch at every strobe, and the resistor keeps the kicks off the amplifier pair.
 - SKIP is a NAND of the two FB-side outputs, which are high while reset. The gate trips well below half of VDDA, so a latch that has not resolved, or the common-mode droop of both outputs early in a decision, leaves SKIP low and the pulse is delivered.
+- Both tails are also off while SKIPRANGE is low.
 - The reference-side outputs carry dummy devices of the NAND's gate size, and every output carries 18 fF of MIM (see the note on skip decisions and the time step).
 
-SKIP still drives the amplifier's skip hold, which walks VCTL to the upper clamp while skipping, and the soft-start pause. The latch has no hysteresis and no range gate. At full load the decision is taken at the minimum of the rail's sawtooth, below the skip level, so it does not skip there.
+SKIP still drives the amplifier's skip hold, which walks VCTL to the upper clamp while skipping, and the soft-start pause. The latch has no hysteresis. It keeps the previous latch's range gate, because without it the latch skipped through the light load while a load ramps on and left the rail 115 mV low at 2.4 V and 2 mA (see the note on the skip range gate). At full load the decision is taken at the minimum of the rail's sawtooth, below the skip level, so it does not skip there.
 
 | Figure (skip bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level above VREF at FB, strobes running, mV | 1.07 | 0.83 | 1.36 |
-| level from the short runs from rest, mV | 0.47 | 0.63 | 0.16 |
+| level above VREF at FB, strobes running, mV | 1.01 | 0.71 | 1.30 |
+| level from the short runs from rest, mV | 0.31 | 0.31 | 0.00 |
 | decision changes on the slow ramp, either latch | 2 | 2 | 2 |
-| strobe to SKIP rising, from reset, ns | 0.90 | 1.11 | 0.76 |
-| strobe to SKIP high again at the handover, ns | 0.87 | 1.07 | 0.77 |
-| handover strobe to SKIP falling, ns | 0.44 | 0.57 | 0.36 |
+| strobe to SKIP rising, from reset, ns | 0.96 | 1.18 | 0.81 |
+| strobe to SKIP high again at the handover, ns | 0.97 | 1.17 | 0.82 |
+| handover strobe to SKIP falling, ns | 0.44 | 0.56 | 0.36 |
 | highest SKIP while ACTIVE is low, mV | 0.26 | 0.22 | 0.34 |
-| highest SKIP at a 1.2 V supply and rail, mV | 0.38 | 0.23 | 0.51 |
-| supply current, delivering, uA | 4.43 | 4.22 | 5.00 |
-| supply current, skipping, uA | 6.65 | 6.16 | 7.07 |
+| highest SKIP while SKIPRANGE is low, mV | 0.26 | 0.22 | 0.35 |
+| highest SKIP at a 1.2 V supply and rail, mV | 0.35 | 0.22 | 0.50 |
+| supply current, delivering, uA | 4.42 | 4.14 | 4.98 |
+| supply current, skipping, uA | 6.86 | 6.55 | 7.26 |
 
-These are from `signoff sim signoff/bairect.toml skip --corner CORNER --samples 0` of commit 5e30e0d (schematic). The levels are quantised to 0.2 mV by the ramp.
+These are from `signoff sim signoff/bairect.toml skip --corner CORNER` of commit 8758c8d (schematic). The levels are quantised to 0.2 mV by the ramp. Over 20 samples at tt the level has a sigma of 2.11 mV (range -3.74 to 3.24 mV). The tt run with its 20 samples took 554 CPU-seconds and each other corner about 45, about 10.7 CPU-minutes for the bench in CI against a budget of 10.
 
-The bench drives FB from a rail source through an ideal copy of the divider (two 450 kohm halves with 2 pF across each), and VREF through 10 kohm, each with 0.3 pF for the amplifier pair's gates and the wire. The strobes come from bench sources through 1 kohm with 0.2 ns edges, one per half cycle at 13.56 MHz, each falling as the other rises. The bench runs in about 25 to 45 CPU-seconds a corner:
+The bench drives FB from a rail source through an ideal copy of the divider (two 450 kohm halves with 2 pF across each), and VREF through 10 kohm, each with 0.3 pF for the amplifier pair's gates and the wire. The strobes come from bench sources through 1 kohm with 0.2 ns edges, one per half cycle at 13.56 MHz, each falling as the other rises. The bench runs in about 45 CPU-seconds a corner and about 25 a mismatch sample:
 
 - A bisection of eight short runs a side, two periods of strobes from rest each, finds the level to 0.3 mV.
 - The strobes then run 1.5 us (0.75 us in a mismatch sample) with FB 4 mV below that level, so that the kicks settle on FB and the reference, and FB ramps up by 8 mV over 40 periods and back over 40. The level of a side is FB less VREF at its first skip on the way up, and `threshold_mv` is the mean of the two sides. `ramp_edges` is the larger count of decision changes of either latch, read at the end of each strobe, and a latch that chatters shows more than two. A mismatch sample runs the bisection and the way up only.
 - The delay run holds FB 5 mV above the level for two periods and steps it 5 mV below during the fifth strobe. The delays run from the strobe at the latch pin to SKIP at half of VDDA, and the largest of the three is `delay_ns`.
-- Passive mode, a 1.2 V supply and rail, and the supply current delivering and skipping are each a run of two periods.
+- Passive mode, SKIPRANGE low, a 1.2 V supply and rail, and the supply current delivering and skipping are each a run of two periods.
 
 The short runs from rest read a level up to 1.2 mV below the ramp, because the kicks of a running latch move FB and the reference slightly differently (see the note on the skip level and the kicks).
 
@@ -108,17 +111,21 @@ The short runs from rest read a level up to 1.2 mV below the ramp, because the k
 
 | Figure (rectifier bench, 4.5 V tank peak, 0.1 mA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst cycle average from 1.8 V, mV | +14.0 | +27.4 | +12.3 |
-| highest rail, V | 1.852 | 1.860 | 1.821 |
-| charge pulses in the window (half cycles) | 52 of 107 | 44 of 108 | 50 of 107 |
-| rail step of one pulse, mV | 18.6 to 19.7 | 20 to 24 | 14.7 to 17 |
+| worst cycle average from 1.8 V, mV | +13.5 | +29.2 | not run |
+| highest rail, V | 2.015 | 2.047 | not run |
+| worst cycle average, latch without the range gate, mV | +14.0 | +27.4 | +12.3 |
+| highest rail, latch without the range gate, V | 1.852 | 1.860 | 1.821 |
+| rail step of one pulse, without the gate, mV | 18.6 to 19.7 | 20 to 24 | 14.7 to 17 |
 
-Every pulse that carries charge follows a decision on a rail below the skip level, and the next decision skips (commit 5e30e0d, schematic, figures from the saved gate voltages). The half cycles counted as conducting include gate dips of 1 to 2 ns that carry no charge. In those the comparator had begun to turn on as SKIP rose and stopped at once. At ss_cold a pulse was twice followed by a second one on a rail about 10 mV above the level (see the note on skip decisions and the time step).
+The first two rows are of commit 8758c8d, with the harness's preset reference. The runs without the gate are of commit 5e30e0d, before that harness change. Every pulse that carries charge follows a decision on a rail below the skip level, and the next decision skips (figures from the saved gate voltages). The highest rail with the gate comes from the start of the run, before VCTL reaches its skip range, as in the previous tree (2.004 to 2.097 V).
+
+The integrator's `skip_burst` reads 4 and 3 at tt and ss_cold with the gate (4, 3 and 2 at the three corners without it), because the gate voltage falls 0.50 to 0.59 V below the rail for 1 to 2 ns near the end of many half cycles, skipped ones included (rectifier bench, ss_cold, saved gate and strobe voltages). Those dips carry no charge, since the switch's threshold is about 1 V, but they pass the measure's 0.5 V. Counting only pulses that move the rail, no two came in a row at tt and ff_hot, and two came in a row twice at ss_cold (see the note on skip decisions and the time step).
 
 ### Open points
 
-- The level does not yet follow the amplifier's integrator, so the mean rail in skip mode is the skip level plus half a pulse step (+5 mV at tt and ff_hot, +8 mV at ss_cold in the runs above) and moves with the latch's offset. The attempts are in the note on integral action in skip mode.
-- At ss_cold, 4.5 V and 1 mA the rail reads -53.2 mV with rail_max_v 1.915 V (rectifier bench, estimated drive, commit 5e30e0d). Runs of four to nine pulses alternate with two or three skipped half cycles, each of which costs the rail 20 mV at that load. See the note on the hand-over at ss_cold.
+- The level does not yet follow the amplifier's integrator, so the mean rail in skip mode is the skip level plus half a pulse step (+5 mV at tt and ff_hot, +8 mV at ss_cold in the runs without the gate) and moves with the latch's offset. The attempts are in the note on integral action in skip mode.
+- At ss_cold, 4.5 V and 1 mA the rail reads +64.2 mV with rail_max_v 2.045 V, the limit cycle of the design review. Without the range gate it read -40.2 mV and 1.940 V (rectifier bench, estimated drive). See the notes on the hand-over at ss_cold and on the skip range gate.
+- The highest rail at 4.5 V and 0.1 mA is set by the start of the run, before VCTL reaches its skip range.
 - The whole-circuit testbench resolves some decisions wrongly at ss_cold, where its time step reaches 0.75 ns during a decision.
 
 ## Start-up and overdrive detector
@@ -209,7 +216,7 @@ IBIAS feeds a unit diode whose gate is NB, through 37 kohm of poly so that kicks
 | Block | Current, uA | Run |
 |---|---|---|
 | amplifier | 11.2 | amp bench, tt |
-| skip latch, strobes at 13.56 MHz, delivering | 4.43 | skip bench, tt |
+| skip latch, strobes at 13.56 MHz, delivering | 4.42 | skip bench, tt |
 | start-up and overdrive detector | 3.52 | overdrive bench, tt |
 | divider | 2.00 | divider bench, tt |
 | bias tree, own | 2.01 | amp bench, tt |

@@ -10,7 +10,7 @@ The rectifier bench limits its step to 2 ns, and through the decision the simula
 
 ## Fix and what remains
 
-Each latch output now carries 18 fF of MIM and the tail is W 2 um, which slows the decision to 0.76 to 1.11 ns (skip bench, three corners, commit 5e30e0d). At tt and ff_hot every pulse that carries charge then follows a decision on a rail below the level. At ss_cold the simulator took steps of 0.75 ns through a decision, and at least twice in the 4 us window a pulse followed another on a rail about 10 mV above the level (rectifier bench, ss_cold, 4.5 V, 0.1 mA, commit 5e30e0d, +27.4 mV).
+Each latch output now carries 18 fF of MIM and the tail is W 2 um, which slows the decision to 0.76 to 1.11 ns (skip bench, three corners, commit 5e30e0d; 0.82 to 1.18 ns with the range gate's foot device, commit 8758c8d). At tt and ff_hot every pulse that carries charge then follows a decision on a rail below the level. At ss_cold the simulator took steps of 0.75 ns through a decision, and at least twice in the 4 us window a pulse followed another on a rail about 10 mV above the level (rectifier bench, ss_cold, 4.5 V, 0.1 mA, commit 5e30e0d, +27.4 mV).
 
 A tail of W 1 um gave 1.2 ns at tt and 1.50 ns at ss_cold on the skip bench, against the 1.5 ns row, so it was not kept.
 

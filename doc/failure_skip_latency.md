@@ -53,4 +53,4 @@ The change was dropped. We did not find out why the delay grew to 18 ns at tt an
 
 ## Fix
 
-The latch now compares FB with VREF directly, one clocked latch on each strobe, and decides 0.76 to 1.11 ns after its strobe (skip bench, three corners, commit 5e30e0d). The amplifier pair's drains no longer carry the copies. At 4.5 V and 0.1 mA every pulse that carries charge now follows a decision on a rail below the level, and the rail reads +14.0, +27.4 and +12.3 mV at tt, ss_cold and ff_hot, with rail_max_v 1.852, 1.860 and 1.821 V (rectifier bench, commit 5e30e0d). The remaining spread at ss_cold is described in the note on skip decisions and the time step.
+The latch now compares FB with VREF directly, one clocked latch on each strobe, and decides 0.82 to 1.18 ns after its strobe (skip bench, three corners, commit 8758c8d). The amplifier pair's drains no longer carry the copies. At 4.5 V and 0.1 mA every pulse that carries charge now follows a decision on a rail below the level, and the rail reads +14.0, +27.4 and +12.3 mV at tt, ss_cold and ff_hot, with rail_max_v 1.852, 1.860 and 1.821 V (rectifier bench, commit 5e30e0d, without the range gate). With the range gate kept (commit 8758c8d) it reads +13.5 and +29.2 mV at tt and ss_cold, but rail_max_v is 2.015 and 2.047 V from the start of the run (see the note on the skip range gate). The remaining spread at ss_cold is described in the note on skip decisions and the time step.

@@ -22,4 +22,4 @@ Later, with the loads balanced, the bisection from rest read 0.16 mV at ff_hot, 
 
 - The reference side sits on 4 pF, as FB does, behind 100 kohm from VREF.
 - Each reference-side output carries dummy devices of the NAND's gate size.
-- The bench reads the level on a slow ramp after 1.5 us of strobes, and the bisection from rest only centres that ramp. The levels are now 1.07, 0.83 and 1.36 mV at tt, ss_cold and ff_hot, and each latch changes its decision exactly twice on the ramp (skip bench, commit 5e30e0d).
+- The bench reads the level on a slow ramp after 1.5 us of strobes, and the bisection from rest only centres that ramp. The levels are now 1.01, 0.71 and 1.30 mV at tt, ss_cold and ff_hot, and each latch changes its decision exactly twice on the ramp (skip bench, commit 8758c8d).
