@@ -130,9 +130,12 @@ Xsoftout miller softbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 ad=0.232 
 
 * SKIP RANGE
 * SKIPRANGE is high while VCTL is within about 0.1 V of the upper clamp, or
-* while SOFT is high, and the skip latch acts only then. The upper clamp is
-* set by the driver's gate drop and an NMOS threshold, so the sense repeats
-* both: a PMOS diode one drop below VDDA, and an NMOS from VCTL onto it.
+* while SOFT is high, and the skip latch acts only then. Without it the latch
+* skipped through a light load while the load ramped on, the skip hold drove
+* VCTL to the clamp, and at 2.4 V and 2 mA the rail sat 115 mV low. The
+* upper clamp is set by the driver's gate drop and an NMOS threshold, so the
+* sense repeats both: a PMOS diode one drop below VDDA, and an NMOS from VCTL
+* onto it.
 Xrangediode rangeref rangeref VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrangesink rangeref NB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; quarter unit, 0.25 uA
 Xrangeload rangesense rangeref VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
