@@ -90,8 +90,14 @@ def rail_offset_mv(time, vout, edges, target):
     return 1000 * farthest(cycle_means(time, vout, edges), target)
 
 
-def rail_max_v(vout):
-    return float(np.max(vout))
+# A preset run starts with every control node at 0 V, so its rail is judged
+# only from the end of the load ramp (start), as every other figure is.
+def rail_max_v(vout, time=None, start=None):
+    if start is None:
+        return float(np.max(vout))
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"judge start {start:.6e} s lies outside the record, {time[0]:.6e} to {time[-1]:.6e} s")
+    return float(max(np.max(vout[time >= start]), np.interp(start, time, vout)))
 
 
 def quiescent_ua(time, ivdda, edges):
@@ -175,14 +181,17 @@ def well_margin_mv(time, wellp, welln, acp, acn, vout, edges):
 
 # SKIP BURSTS
 
-# A half cycle runs between two zero crossings of the tank voltage and belongs
-# to the pin that is high in it. It conducts when that side's gate falls more
-# than gate_on_drop below the rail. Only whole half cycles inside the window
-# count.
+# A half cycle runs between two zero crossings of the tank voltage. It
+# conducts when the net charge into the rail in it exceeds PULSE_CHARGE, a
+# tenth of the shortest-pulse limit. A gate that dips below the rail without
+# turning its switch on carries no charge and does not count, and the pins'
+# displacement charge through the switch drains nets out over the half cycle.
+# Only whole half cycles inside the window count.
 HALF_SPAN = (0.35, 0.65)  # shortest and longest half cycle, in periods
+PULSE_CHARGE = 5e-12  # C
 
 
-def conducting_halves(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges):
+def conducting_halves(time, acp, acn, iout, edges):
     start, stop = edges[0], edges[-1]
     period = (stop - start) / (len(edges) - 1)
     grid = window_times(time, start, stop)
@@ -195,14 +204,8 @@ def conducting_halves(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges):
     if spans.min() < HALF_SPAN[0] or spans.max() > HALF_SPAN[1]:
         raise MeasurementError(f"half cycles of {spans.min():.3f} to {spans.max():.3f} periods in the window")
 
-    conducting = []
-    for begin, end in zip(crossings[:-1], crossings[1:]):
-        inside = window_times(time, begin, end)
-        high_p = np.interp((begin + end) / 2, time, acp) > np.interp((begin + end) / 2, time, acn)
-        gate = np.interp(inside, time, gatep if high_p else gaten)
-        drop = np.interp(inside, time, vout) - gate
-        conducting.append(bool(drop.max() > gate_on_drop))
-    return np.array(conducting)
+    charge = np.diff(integral_at(time, iout, crossings))
+    return charge > PULSE_CHARGE
 
 
 def longest_run(flags):
@@ -213,8 +216,8 @@ def longest_run(flags):
     return longest
 
 
-def skip_burst(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges):
-    return longest_run(conducting_halves(time, acp, acn, vout, gatep, gaten, gate_on_drop, edges))
+def skip_burst(time, acp, acn, iout, edges):
+    return longest_run(conducting_halves(time, acp, acn, iout, edges))
 
 
 def drive_v(time, amp, edges):

@@ -31,10 +31,9 @@ def rectifier(record, meta, folder):
             time, record["iout"], acp, acn, vout, record["gatep"], record["gaten"], meta["gate_on_drop"], edges),
         "quiescent_ua": measure.quiescent_ua(time, record["ivdda"], edges),
         "tank_peak_v": measure.tank_peak_v(time, acp, acn, edges),
-        "rail_max_v": measure.rail_max_v(vout),
+        "rail_max_v": measure.rail_max_v(vout, time, meta["judge_start"]),
         "well_margin_mv": measure.well_margin_mv(time, record["wellp"], record["welln"], acp, acn, vout, edges),
-        "skip_burst": measure.skip_burst(
-            time, acp, acn, vout, record["gatep"], record["gaten"], meta["gate_on_drop"], edges),
+        "skip_burst": measure.skip_burst(time, acp, acn, record["iout"], edges),
         "settle_pct": measure.settle_pct(time, record["amp"], edges),
         "drive_v": measure.drive_v(time, record["amp"], edges),
     }

@@ -17,6 +17,7 @@ Iload loadsense 0 pwl(0 0 3u {load_current})
 
 .csparam stop_time=20u
 .csparam stop_count={settle_us}
+.csparam judge_start={hold}
 .save v(acp) v(acn) v(vout) v(amp) v(start) v(settled) i(vacp) i(vacn) i(vout) i(vload) i(vvdda)
 .save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.wellp) v(xdut.xcore.welln)
 
@@ -65,5 +66,6 @@ echo "window_start $&window_start" >> meta.txt
 echo "window_stop $&window_stop" >> meta.txt
 echo "target_rail 1.8" >> meta.txt
 echo "gate_on_drop 0.5" >> meta.txt
+echo "judge_start $&judge_start" >> meta.txt
 .endc
 .end

@@ -73,6 +73,7 @@ class Rectifier:
     quiescent = 55e-6
     well_offsets = (-0.100, -0.060)
     gate_on_drop = 0.5
+    judge_start = 3 * PERIOD
     cycles = 60
     window_cycles = 54
 
@@ -133,6 +134,7 @@ class Rectifier:
             "window_stop": self.window_stop,
             "target_rail": 1.8,
             "gate_on_drop": self.gate_on_drop,
+            "judge_start": self.judge_start,
         }
 
     def efficiency_pct(self):

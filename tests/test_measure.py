@@ -252,24 +252,19 @@ def test_line_regulation(levels, expected):
 
 # SKIP BURSTS
 
-def skipping(pattern, n_gate_shift=0.5):
-    """Rectifier columns whose half cycles conduct in a repeating pattern, P half first."""
-    rectifier = Rectifier()
+def skipping(pattern, **changes):
+    """Rectifier columns whose half cycles deliver in a repeating pattern, P half first."""
+    rectifier = Rectifier(**changes)
     c = rectifier.columns()
-    time, vout = c["time"], c["vout"]
-    half = np.floor(2 * time / PERIOD).astype(int)
+    half = np.floor(2 * c["time"] / PERIOD).astype(int)
     on = np.asarray(pattern, dtype=bool)[half % len(pattern)]
-    gate_n = Rectifier().gate_table(n_gate_shift)
-    from signals import periodic
-    gaten = vout * (1 - periodic(time, *gate_n))
-    c["gatep"] = np.where(on, c["gatep"], vout)
-    c["gaten"] = np.where(on, gaten, vout) if n_gate_shift == 0.5 else np.where(half % 2 == 0, gaten, vout)
-    edges = measure.cycle_edges(time, FREQUENCY, rectifier.window_start, rectifier.window_stop)
+    c["iout"] = np.where(on, c["iout"], 0.0)
+    edges = measure.cycle_edges(c["time"], FREQUENCY, rectifier.window_start, rectifier.window_stop)
     return c, edges
 
 
 def burst_of(c, edges):
-    return measure.skip_burst(c["time"], c["acp"], c["acn"], c["vout"], c["gatep"], c["gaten"], 0.5, edges)
+    return measure.skip_burst(c["time"], c["acp"], c["acn"], c["iout"], edges)
 
 
 @pytest.mark.parametrize("pattern, expected", [
@@ -283,31 +278,53 @@ def test_skip_burst_counts_consecutive_half_cycles(pattern, expected):
 
 
 def test_skip_burst_of_full_conduction_is_every_half_cycle():
-    c, edges = skipping([1])
-    assert burst_of(c, edges) in (107, 108)
+    assert burst_of(*skipping([1])) == 107
 
 
 def test_skip_burst_of_no_pulse_is_zero():
     assert burst_of(*skipping([0])) == 0
 
 
-def test_skip_burst_reads_each_side_in_its_own_half():
-    # The N gate falls only inside P half cycles here, where it must not count.
-    c, edges = skipping([1, 0], n_gate_shift=0.0)
-    flags = measure.conducting_halves(c["time"], c["acp"], c["acn"], c["vout"], c["gatep"], c["gaten"], 0.5, edges)
-    assert flags.sum() == pytest.approx(len(flags) / 2, abs=1)
-    assert measure.longest_run(flags) == 1
+def test_skip_burst_ignores_displacement_charge():
+    assert burst_of(*skipping([1], forward_charge=0.0, reverse_charge=0.0, displacement_charge=2e-12)) == 0
+
+
+def test_skip_burst_needs_the_pulse_charge():
+    assert burst_of(*skipping([1], forward_charge=4e-12, reverse_charge=0.0)) == 0
+    assert burst_of(*skipping([1], forward_charge=6e-12, reverse_charge=0.0)) == 107
+
+
+def test_skip_burst_with_swapped_iout_reads_no_pulse():
+    c, edges = skipping([1, 1, 0])
+    assert burst_of(c, edges) == 2
+    c["iout"] = -c["iout"]
+    assert burst_of(c, edges) == 0
 
 
 def test_skip_burst_without_a_tank_fails():
     c, edges = skipping([1])
     with pytest.raises(MeasurementError, match="zero crossings"):
-        measure.skip_burst(c["time"], c["acp"] * 0, c["acn"] * 0, c["vout"], c["gatep"], c["gaten"], 0.5, edges)
+        measure.skip_burst(c["time"], c["acp"] * 0, c["acn"] * 0, c["iout"], edges)
 
 
 def test_skip_burst_with_a_distorted_tank_fails():
     c, edges = skipping([1])
     tank = c["acp"] - c["acn"] + 0.9 * c["acp"].max()
     with pytest.raises(MeasurementError, match="half cycles of"):
-        measure.skip_burst(c["time"], np.maximum(tank, 0), np.maximum(-tank, 0), c["vout"], c["gatep"], c["gaten"],
-                           0.5, edges)
+        measure.skip_burst(c["time"], np.maximum(tank, 0), np.maximum(-tank, 0), c["iout"], edges)
+
+
+# RAIL MAXIMUM AFTER THE LOAD RAMP
+
+def test_rail_max_skips_the_preset_start():
+    time = np.linspace(0, 10e-6, 10001)
+    vout = 1.8 + 0.25 * np.exp(-((time - 1.4e-6) / 0.3e-6) ** 2) + 0.05 * np.exp(-((time - 6e-6) / 0.1e-6) ** 2)
+    assert measure.rail_max_v(vout) == pytest.approx(2.05, abs=1e-3)
+    assert measure.rail_max_v(vout, time, 3e-6) == pytest.approx(1.85, abs=1e-3)
+    assert measure.rail_max_v(vout[::-1], time, 3e-6) == pytest.approx(2.05, abs=1e-3)
+
+
+def test_rail_max_start_outside_the_record_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.rail_max_v(np.full_like(time, 1.8), time, 12e-6)
