@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending clean drives presets startup-grid passive-rail review-dr3 crossings
+.PHONY: all sim test pytest signoff pending clean drives presets startup-grid startup-onset passive-rail review-dr3 crossings
 
 all: test
 
@@ -21,6 +21,9 @@ presets:
 startup-grid:
 	$(PYTHON) benches/drives.py --grid --force
 	$(PYTHON) benches/startup_grid.py --force
+
+startup-onset:
+	$(PYTHON) benches/startup_grid.py --onset-only --force
 
 passive-rail:
 	$(PYTHON) benches/passive_rail.py --force

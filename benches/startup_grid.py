@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from simulate import CORNERS, ROOT, command, cpu_s, figures, simulate
 
 RECORD = ROOT / "runs" / "startup_grid.txt"
+ONSET_RECORD = ROOT / "runs" / "startup_onset.txt"
 BUILD = ROOT / "build" / "startup_grid"
 
 PEAKS = [2.6, 3.5, 4.5]  # V
@@ -40,10 +41,11 @@ def main():
     parser.add_argument("--corner", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--force", action="store_true", help="simulate again where a run is already in build/")
+    parser.add_argument("--onset-only", action="store_true", help="only the starts with the slow drive onset")
     arguments = parser.parse_args()
 
     corners = arguments.corner.split(",")
-    jobs = [(corner, peak, load, 0) for corner in corners for peak in PEAKS for load in LOADS]
+    jobs = [] if arguments.onset_only else [(corner, peak, load, 0) for corner in corners for peak in PEAKS for load in LOADS]
     jobs += [(corner, ONSET_PEAK, ONSET_LOAD, ONSET) for corner in corners]
     started = time.time()
     with ThreadPoolExecutor(arguments.jobs) as pool:
@@ -68,11 +70,12 @@ def main():
         lines.append(f"# {result['command']}")
         if result["error"]:
             lines.append(f"#   failed: {result['error']}")
-    RECORD.parent.mkdir(exist_ok=True)
-    RECORD.write_text("\n".join(lines) + "\n")
+    record = ONSET_RECORD if arguments.onset_only else RECORD
+    record.parent.mkdir(exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
 
     missed = sum(verdict(result["values"]) != "regulated" for result in results)
-    print(f"{len(results) - missed} of {len(results)} starts regulated in {time.time() - started:.0f} s; see {RECORD}")
+    print(f"{len(results) - missed} of {len(results)} starts regulated in {time.time() - started:.0f} s; see {record}")
     return 0
 
 
