@@ -41,8 +41,10 @@ The simulator's time step varies by two orders of magnitude between the switchin
 | rectifier | `reverse_pct` | 100 · reverse charge / forward charge over the window |
 | rectifier | `quiescent_ua` | mean of I(VDDA) over the window, in uA |
 | rectifier | `tank_peak_v` | mean over the window's cycles of each cycle's largest \|V(ACP) − V(ACN)\| |
-| rectifier, startup | `rail_max_v` | largest VOUT in the whole record |
+| rectifier | `rail_max_v` | largest VOUT from `judge_start` (the end of the 3 us load ramp) to the end of the record |
+| startup | `rail_max_v` | largest VOUT in the whole record |
 | rectifier | `well_margin_mv` | least of V(WELLP) − max(V(ACP), V(VOUT)) and V(WELLN) − max(V(ACN), V(VOUT)) in the window, in mV |
+| rectifier | `skip_burst` | longest run of consecutive conducting half cycles in the window, a half cycle lying between two zero crossings of V(ACP) − V(ACN) and conducting when the net charge into VOUT in it exceeds 5 pC |
 | rectifier | `settle_pct` | 100 · (max − min) / mean of the leveler amplitude over the window |
 | rectifier | `drive_v` | mean of the leveler amplitude over the window, in V, which the drive generator types into `benches/drives.spice` |
 | startup | `rise_us` | first time after `onset` at which VOUT reaches 1.71 V, less `onset`, in us |
@@ -65,6 +67,12 @@ The rectifier figures count only when `settle_pct` is 0.5 or less, because the l
 Reverse charge is the charge that flows back into the VOUT pin (I(VOUT) below zero, counted positive) while both tank pins are below VOUT and at least one switch gate is still on. A gate counts as on when it is more than `gate_on_drop` below VOUT. Forward charge is the net charge out of the pin over the window plus the reverse charge. Charge that flows back at other times is displacement current of the falling pin and the junctions, and is not counted, because at light load it can reach the size of the whole 3% allowance with no switch conducting.
 
 The condition changes state inside a simulator step, so the crossings of I(VOUT), of each pin through VOUT and of each gate through its on level are added to the time axis first. Each segment then lies wholly inside or outside the condition, and the clipped current is integrated exactly.
+
+### Skip bursts
+
+A half cycle counts as conducting by the charge it delivers rather than by its gate, because near the end of a skipped half cycle a gate can dip 0.5 to 0.6 V below the rail for about 1 ns without turning its switch on. The 5 pC threshold is a tenth of the shortest-pulse limit and above the 3.7 pC that a 0.1 mA load takes in a half cycle. The pins' displacement charge through the switch drains flows in and out within the half cycle and nets to about zero. Only the whole half cycles between the first and last tank crossing in the window are counted, and a half cycle shorter than 0.35 or longer than 0.65 periods fails the figure.
+
+A preset rectifier run starts with every control node at 0 V, and its rail overshoots to about 2.05 V in the first 1.5 us before the amplifier has left its lower clamp. That start is not an operating condition of the IP (the start-up bench covers the real one), so `rail_max_v` of the rectifier is taken from the end of the load ramp, as its other figures are.
 
 ### Load steps
 
@@ -109,6 +117,9 @@ The test inputs are made in the tests from a formula and written in the ngspice 
 | leveler amplitude rising linearly by 2 mV over the record | its mean over the window | `test_rectifier` |
 | passive record without `ihold`, with a simulator message inside, or shorter than 108 cycles; rectifier record without `amp` or with a dead leveler | error, exit 1 | `test_passive_*`, `test_drive_*` |
 | a whole rectifier cycle model through the command line | every rectifier figure | `test_rectifier` |
+| 10 pC pulses in repeating patterns of half cycles, both orders, none, every one, 4 and 6 pC, a displacement pair alone, the current's sign swapped | the longest run (4, 4, 1, 2), 0, 107, 0 and 107, 0, 0 | `test_skip_burst_*` |
+| a tank with no crossing, and one whose half cycles are unequal | error | `test_skip_burst_without_a_tank_fails`, `test_skip_burst_with_a_distorted_tank_fails` |
+| a rail spike of 0.25 V at 1.4 us and one of 0.05 V at 6 us, judged from 3 us, and reversed | 1.85 V and 2.05 V | `test_rail_max_skips_the_preset_start` |
 | missing column, meta key or file, broken window, steps out of order | error, exit 1 | `tests/test_post.py` |
 
 Apart from the resistor deck, the tests use synthetic records. No post has been run on a record from the transistor-level testbenches yet, so the first sign-off runs are the first check of the column names and current signs that those decks write. The resistor deck does use their sense-source orientation, and it reads a positive input and load power.

@@ -8,10 +8,16 @@ number of Newton iterations the solver needs.
 
 ## Solver setting
 
-Every whole-circuit testbench (`rectifier`, `startup`, `loadstep`,
-`mismatch`, `line`) now runs with Gear integration and a 0.5 ns step limit,
-set once in the harness (`max_step`, `.options method=gear`). Until this
-change they used the trapezoidal rule at a 2 ns limit.
+The rectifier testbench runs with Gear integration at a 0.5 ns step limit,
+the converged setting of the check below. The other whole-circuit
+testbenches (`startup`, `loadstep`, `mismatch`, `line`) still run the
+trapezoidal rule at a 2 ns limit, because Gear costs about 1.4 to 1.6 times
+the CPU of a run and the whole CI run was already 2.5 times its budget. The
+rectifier carries the efficiency, reverse-charge, rail and quiescent rows
+and is the run that the model will be compared with, so it was moved first
+(18 runs, about 40 CPU-minutes more). The other testbenches' figures are
+not converged by the rule of the check, and that is listed as
+`convergence` in the pending list.
 
 We compared settings on one rectifier run at tt, 2.6 V and 2 mA (10 us,
 schematic, tree 5acad0e plus the harness change), each under
@@ -105,7 +111,7 @@ rather than a settled state.
 - The mismatch run's figure (4.7 and 6.0 mV) is read at 12 us while the
   integrator still settles (see the note on the mismatch run's settling).
 
-These are listed as open in the pending list. A finer limit would not fix
+These are listed as open in the pending list. Note that every row of the table was run with Gear at 0.5 ns. In CI only the rectifier runs so, and the start-up, load-step, mismatch and line testbenches run the trapezoidal rule at 2 ns, whose figures were not compared with a fine run in this check. A finer limit would not fix
 them, because the run at 0.125 ns is not settled against a 0.03 ns run
 either for a limit cycle.
 
