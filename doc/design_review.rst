@@ -484,6 +484,127 @@ In this whole run the earlier findings stand as follows:
 - I9 and V3: ``make crossings`` and ``make passive-rail`` were not rerun on
   this circuit, listed.
 
+Review of the corners-and-mismatch circuit
+------------------------------------------
+
+The circuit of the previous section (tree 5acad0e) was reviewed from its
+netlists and from waveforms of ``signoff sim`` runs, by a reviewer with no
+part in it (R15 to R21). The Confirmed column says whether a run of this
+project's tree reproduced the failing case before it was mended. The
+figures in the Covered by column are from the clean-clone CI run that the
+README reports (commit 91e06a8, schematic) unless a bench run is named.
+The review's own runs were not repeated in full. The Confirmed column names
+the run of this tree that showed each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 8 24 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Confirmed
+     - Fix
+     - Covered by
+   * - R15
+     - The skip latch decided four to five half cycles late, through the
+       amplifier pair's slow drain nodes, so pulses came in bursts of four
+       to six and the rail sat +50 to +60 mV high at 4.5 V and 0.1 mA. In
+       skip mode nothing brought the mean back to 1.8 V.
+     - blocker
+     - yes: the tree before the change read a burst of 6 and +49.6 mV
+       (rectifier, tt, 4.5 V, 0.1 mA, trapezoidal 2 ns)
+     - One clocked comparator a strobe on FB against a filtered copy of
+       VREF, each decision lasting as long as its own strobe, SKIP a gate
+       that delivers when the latch has not resolved; 32 devices against
+       69 (``doc/control_blocks.md``). Integral action in skip mode is not
+       built: four attempts in ``doc/failure_skip_integral.md``.
+     - Rows ``skip_burst`` (1 at every corner, met), ``rail`` at 4.5 V and
+       0.1 mA (+6.5 to +11.5 mV, met at every corner), ``function`` (+13.4
+       to +18.6 mV, met), ``skip_delay`` (0.82 to 1.18 ns, met),
+       ``rail_sigma_skip`` (9.4 mV, met). The rail row still misses at
+       ff_hot, 2.4 V and 0.1 mA (+55.0 mV, no skipping there), listed.
+   * - R16
+     - ``Xclampenable``, a 1.8 V device, had 3.7 V on its drain at a 4.5 V
+       peak.
+     - blocker
+     - yes, on the comparator bench
+     - The clamp switch sits under a 5 V cascode with its gate on VDDA.
+       A measurement of every device's terminal pairs against its rating
+       (``bairect/stress.py``) found the 1.8 V logic kicked 0.3 to 0.4 V
+       outside the rails on fast edges, and a skip-latch stack node that
+       jumps volts within one 2 ns step of the strong start
+       (``doc/failure_device_stress.md``).
+     - Rows ``stress_5v`` (5.03 to 5.25 V) and ``stress_5v_start``
+       (5.35 to 5.45 V): met. ``stress_1v8`` (2.17 to 2.20 V) and
+       ``stress_1v8_start`` (2.59 to 3.37 V): missed, listed.
+   * - R17
+     - At ss_cold, 4.5 V and 1 mA the rail limit-cycled between 1.68 and
+       2.04 V, where skipping hands over to conduction time.
+     - blocker
+     - yes: +64.2 mV with the range gate (rectifier, ss_cold, 4.5 V, 1 mA,
+       commit 8758c8d)
+     - Not fixed. Without the range gate the point read -40.2 mV, but 2.4 V
+       and 2 mA then read -115.2 mV. Attempts in
+       ``doc/failure_skip_handover_ss_cold.md`` and
+       ``doc/failure_skip_range_gate.md``.
+     - Row ``rail_boundary``: +59.1 mV at ss_cold (-14.2 and +11.7 mV at
+       ff_hot and tt), missed, listed with its three attempts.
+   * - R18
+     - The pin-side well tie released 1.9 ns after the falling crossing, so
+       the well margin read -320 to -630 mV.
+     - major
+     - yes, on the comparator bench (-672 mV at tt)
+     - Not fixed. Three held-gate attempts closed most of the falling edge
+       (-320 mV) but left the rising edge at -477 to -637 mV, where the
+       rail-side tie lets go before the pin-side tie is on
+       (``doc/failure_tie_release.md``).
+     - Rows ``well_margin`` (-368 to -655 mV), ``well_margin_efficiency``
+       (-410 to -472 mV) and ``comparator_well_margin`` (-638 to
+       -675 mV): missed, listed with three attempts.
+   * - R19
+     - The planted fault ``pintie_phase`` aimed at a row that fails on the
+       clean design, so it was never judged.
+     - major
+     - by reading the configuration
+     - A second fault, ``anticipation_tap`` (the turn-on detector's tap
+       resistor ten times too long), aimed at ``turnon_early`` on the
+       comparator bench. ``pintie_phase`` stays listed.
+     - The fault ``anticipation_tap`` is caught (``turnon_early`` fails
+       under it at tt and ff_hot; the clean design reads 0.113 to
+       0.217 V). ``pintie_phase`` is listed.
+   * - R20
+     - The whole-circuit figures depended on the step limit (efficiency
+       73.4 to 75.3% between 2 and 0.25 ns).
+     - major
+     - yes: 74.30 and 75.60% at 0.5 and 0.125 ns, trapezoidal
+     - Gear integration at 0.5 ns, which agrees with 0.125 ns within
+       0.08 points of efficiency (convergence table in
+       ``doc/simulation_time.md``). Applied to the rectifier bench alone,
+       for its cost. At the converged setting the reverse row misses at
+       4.5 V and 0.1 mA (``doc/failure_reverse_light_load.md``).
+     - Convergence table in ``doc/simulation_time.md``, run at tt on the
+       tree before the skip latch change. The start-up, load-step, mismatch
+       and line testbenches still run the trapezoidal rule at 2 ns and are
+       listed as ``convergence``. Row ``reverse`` at 4.5 V and 0.1 mA: 3.3
+       to 6.4%, missed, listed.
+   * - R21
+     - The clean-clone CI run took 501 CPU-minutes against a budget of 200.
+     - major
+     - yes (the previous clean-clone run)
+     - The skip bench rebuilt on short strobed runs (about 11 CPU-minutes
+       against 93). An integrator preset for the mismatch samples did not
+       hold (``doc/failure_mismatch_settling.md``). Fewer devices in the
+       amplifier, a faster integrator and shorter load-step and line runs
+       are not done.
+     - The clean-clone CI run of commit 91e06a8: 447 CPU-minutes and 58.4
+       minutes on 8 cores, against 200, listed as ``simulation_time``.
+
+In the same run one row that the previous circuit met misses. The load
+step at ss_cold and 1 mA rings 51.8% against 25 (``stability``), most likely
+through the hand-over of R17, since the step down moves VCTL towards the
+skip range (``doc/failure_stability_ss_cold.md``, not traced). It is listed.
+
 Findings during the first cut
 -----------------------------
 

@@ -17,3 +17,16 @@ With the reference preset in the harness the ungated latch read -40.2 mV and 1.9
 
 - Save SKIP, both strobes and each comparator's DONE in a run at this point, and count skips that follow a deliver decision.
 - If the first cause holds, let SKIP set a comparator's DONE only while that comparator's own strobe is high (in the core), or gate SKIP with the strobes in the latch.
+
+## Attempts at the row
+
+The boundary row (`rail_boundary`, within 40 mV at 4.5 V and 1 mA) has three recorded attempts, all rectifier bench at ss_cold, 4.5 V and 1 mA with the estimated drive, schematic:
+
+| Attempt | Rail | Highest rail |
+|---|---|---|
+| clocked latch on FB, acting whenever ACTIVE is high (commit 5e30e0d) | -53.2 mV | 1.915 V |
+| the same with the latch's reference preset in the harness | -40.2 mV | 1.940 V |
+| the range gate kept, so that 2.4 V and 2 mA regulate (commit 8758c8d) | +64.2 mV | 2.045 V |
+| the integrated tree with the rectifier at Gear and 0.5 ns (commit 12f2864) | +59.1 mV | 1.869 V |
+
+The best figure, -40.2 mV, came with a circuit that missed the rail row at 2.4 V and 2 mA by 75 mV, so it was not kept.

@@ -163,7 +163,37 @@ run's settling. What remains is structural.
 
 The stress rows add one run to the comparator testbench at each corner, its 4.5 V case again at a 0.1 ns step with every node saved. A comparator run under `time` went from 44 to 77 CPU-seconds at tt (64 s at ff_hot, 81 s at ss_cold), so the three corners add about 1.7 CPU-minutes. The strong start writes its nodes during the run it already makes for `startup_strong_rail_max`, which took 353 CPU-seconds at ss_cold with the write. Its ngspice process grew to about 0.85 GB and its `stress.raw` to about 0.5 GB. The planted fault on `turnon_early` reruns the comparator testbench at each corner, about 3.7 CPU-minutes more.
 
-## Whole run of this tree
+## Clean-clone CI of this tree
+
+`.ci/run` on a fresh clone of commit 91e06a8, with an empty HOME and
+CI=true, under `/usr/bin/time -v` on this 8-core machine, with nothing else
+running: 133 pytest cases passed, then the signoff run, which ended in
+SIGNOFF FAIL because its pending list was out of date (see the README).
+It took 26,716 s of user and 97 s of system time, that is 447 CPU-minutes,
+and 58.4 minutes of wall time. The budget of 200 CPU-minutes is missed by a
+factor of 2.2, and on a 2-core machine this CI would take about 3.7 hours.
+This is listed as `simulation_time`.
+
+The split by testbench is the sum of each run's wall time (from its deck
+being written to its log's last line, each run one thread), which adds up
+to 437 of the 447 CPU-minutes:
+
+| Testbench | Runs | CPU-minutes | Before |
+|---|---|---|---|
+| `mismatch` (trapezoidal, 2 ns) | 40 | 153 | 163 |
+| `rectifier` (Gear, 0.5 ns) | 18 | 109 | 55 (15 runs, trapezoidal) |
+| `startup` (trapezoidal, 2 ns) | 12 | 75 | 75 |
+| `loadstep` (trapezoidal, 2 ns) | 6 | 50 | 56 |
+| `line` (trapezoidal, 2 ns) | 3 | 21 | 25 |
+| `skip` | 23 | 11 | 93 |
+| `overdrive` | 3 | 8 | 8 |
+| `comparator`, `amp`, `detector`, `ron`, `divider` | 55 | 11 | under 10 |
+
+The skip testbench's cut (82 CPU-minutes) paid for the rectifier's move to
+the converged setting (54 more, with three more runs for `rail_boundary`).
+The mismatch samples are still the largest item.
+
+## Whole run of the corners-and-mismatch circuit
 
 One `signoff run signoff/bairect.toml -j 8` of the tree that the README
 reports, under `/usr/bin/time` in the work tree with nothing else running,
