@@ -605,6 +605,19 @@ step at ss_cold and 1 mA rings 51.8% against 25 (``stability``), most likely
 through the hand-over of R17, since the step down moves VCTL towards the
 skip range (``doc/failure_stability_ss_cold.md``, not traced). It is listed.
 
+Outside CI, on this circuit, after the CI run:
+
+- V3: ``make passive-rail`` gives 305.5, 205.9 and 396.3 mV of margin at
+  tt, ss_cold and ff_hot against 150 (0.5 mV at ss_cold before). Why the
+  passive rail rose by about 200 mV was not studied.
+- DR3: ``make review-dr3`` leaves 0.62 pC a cycle in the reverse window with
+  both switches held off (1.27 pC before), listed.
+- I9: ``make crossings``: the on-resistance bench never closes the P switch
+  at ff_cold, fs_cold, fs_hot and ss_low_rc, listed. The skip latch holds
+  its rows at every crossing.
+- ``make startup-onset`` (5 us drive onset, 2.6 V, 1.8 kohm) regulates at
+  every corner, see ``runs/startup_onset.txt``.
+
 Findings during the first cut
 -----------------------------
 
