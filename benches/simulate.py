@@ -53,7 +53,8 @@ def cpu_s(out):
 
 def run_folder(out, bench, corner):
     folders = sorted((Path(out) / "spec" / bench).glob(f"{corner}*"))
-    folders = [folder for folder in folders if "sample" not in folder.name]
+    # signoff also runs the start-up row with READY's load at any --at point
+    folders = [folder for folder in folders if "sample" not in folder.name and "ready_load" not in folder.name]
     if len(folders) != 1:
         raise RecordError(f"{len(folders)} run folders of {bench} at {corner} under {out}")
     return folders[0]
