@@ -70,3 +70,8 @@ def figures(out, bench, corner):
     except (OSError, ValueError, RecordError, MeasurementError) as error:
         return None, str(error)
     return values, None
+
+
+# A generated table's condition matches within 1 mV of tank peak and 1% of load current.
+def condition_match(peak, load):
+    return f"abs(peak - {peak:g}) < 1e-3 && abs(load - {load:g}) < {0.01 * load:g}"

@@ -21,11 +21,11 @@ Xfootrange footmid SKIPRANGE GND GND sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 
 Xtailp tailp STROBEP foot GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.1 ns at ss_cold with the output capacitors
 Xinputfbp infbp FB tailp GND sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64 ; 8 um2 for offset
 Xinputrefp inrefp vreflocal tailp GND sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
-Xregennfbp fbp refp infbp GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xregennfbp fbp refp infbp GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the PMOS, regeneration set by the NMOS pair
 Xregennrefp refp fbp inrefp GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xregenpfbp fbp refp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xregenprefp refp fbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xresetfbp fbp STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xresetfbp fbp STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge within the strobe's low phase
 Xresetrefp refp STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xresetinfbp infbp STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clears the last decision
 Xresetinrefp inrefp STROBEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -38,6 +38,7 @@ Xslowfbp fbp GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 18 fF
 Xslowrefp refp GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * LATCH ON STROBEN
+* Same sizes as the latch on STROBEP, so both sides share one level.
 Xtailn tailn STROBEN foot GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xinputfbn infbn FB tailn GND sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
 Xinputrefn inrefn vreflocal tailn GND sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
@@ -59,8 +60,8 @@ Xslowrefn refn GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * below half of VDDA, so the common-mode droop of both outputs early in a
 * decision, or a latch that has not resolved, leaves SKIP low and the pulse
 * is delivered.
-Xskipfromp SKIP fbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xskipfromp SKIP fbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak against the 4 um stack, so the gate trips low
 Xskipfromn SKIP fbn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdeliverp SKIP fbp delivermid GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdeliverp SKIP fbp delivermid GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stacked two high, drives 40 fF of SKIP
 Xdelivern delivermid fbn GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
