@@ -191,17 +191,25 @@ Xliftbp LIFTB LIFT WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58
 * supply from VDDA.
 * weak, loses to the NMOS
 Xpassivep PASSIVE ACTIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PASSIVE must hold near 0 V against the kick from the well and the gate tie at
-* any VDDA that still reads as active. At 1 um it rose to 1.6 V with the well at
-* 4.4 V and VDDA at 1.42 V, and the gate tie then fed the well into VDDA.
-Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* minimum 5 V
-Xpassivebp PASSIVEB PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum 5 V
-Xpassivebn PASSIVEB PASSIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 20 um each, holds the gate against 0.2 mA of pin coupling
+* 200 fF, about three times PASSIVE's own load, so PASSIVE follows the well's
+* swing and the NMOS tie has drive at the pin peak. The weak pull-up sets only
+* the average.
+Xboot PASSIVE WELL sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* PASSIVE must hold near 0 V against the kick from the well, the boot capacitor
+* and the gate tie at any VDDA that still reads as active. At 1 um it rose to
+* 1.6 V with the well at 4.4 V and VDDA at 1.42 V, and the gate tie then fed
+* the well into VDDA.
+Xpassiven PASSIVE ACTIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+* PASSIVEB follows the well in active mode across the wide PMOS tie's gate
+Xpassivebp PASSIVEB PASSIVE WELL WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* half the PMOS, off in active mode
+Xpassivebn PASSIVEB PASSIVE GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The ties hold the gate at the rail against about 0.2 mA of pin coupling.
+* Below the handover level at ss_cold both run close to their thresholds, and
+* the PMOS tie's well sits at the pin peak. 200 um lets a 2.4 V field lift the
+* rail past the handover level there.
 Xtien GATE PASSIVE VOUT GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
-Xtiep GATE PASSIVEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+Xtiep GATE PASSIVEB VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=200 nf=8 ad=29 as=36.25 pd=203.6 ps=254.5
 
 * WELL TIE DRIVE
 * Both ties follow the turn-on detector alone, never the switch gate, since
