@@ -34,7 +34,7 @@ charge than the load takes.
 
 | Pin | Direction | Function |
 |---|---|---|
-| ACP, ACN | inout | tank pins, 0 to 4.5 V each |
+| ACP, ACN | inout | tank pins, 0 to 4.5 V each once regulated; higher at onset (see Device stress in the power-stage note) |
 | VOUT | out | 1.8 V rail, 0.1 to 2 mA, 2 nF outside |
 | VDDA | in | control supply, tied to VOUT above the IP |
 | GND | | return and substrate |
@@ -52,7 +52,9 @@ step limit, the converged setting of the check in the simulation-time note.
 The start-up, load-step, mismatch and line testbenches ran with the
 trapezoidal rule at a 2 ns limit, which that check does not clear. "Worst"
 is the value farthest from the limit over the corners and conditions of the
-row, and "Where" names it. Rows whose bench or part is not built, and rows
+row, and "Where" names it. The start-up testbench steps on the drive that holds the row's tank peak
+once regulated with its load, so the tank peaks higher while the IP is
+passive (`startup_onset_peak`). Rows whose bench or part is not built, and rows
 not met, are listed in `signoff/pending` with their reasons. That run took
 58.4 minutes on 8 cores and 447 CPU-minutes, against a budget of 200 for
 the whole of `.ci/run`. It ended in SIGNOFF FAIL, because its pending list

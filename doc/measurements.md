@@ -24,7 +24,7 @@ The record's header names its columns, and `time` comes first. A column named `v
 
 The metadata keys are `frequency`, `window_start` and `window_stop` for every bench, with `target_rail` and `gate_on_drop` where a figure uses them. The start-up bench adds `onset`, the load-step bench `step_down` and `step_up`, and the line bench two windows (`line_low_start`, `line_low_stop`, `line_high_start`, `line_high_stop`) with their tank peaks (`line_low_peak`, `line_high_peak`). The passive-rail bench needs only `frequency`, and its record holds `ihold`, the current into the source that holds ACTIVE low (positive when the detector pulls ACTIVE up).
 
-The start-up bench stops 10 us after READY has risen with soft start over, so its record ends at a time that differs by corner and condition. Its figures over the last 54 cycles are taken from the record's own end, and the deck prints `run_us` and `after_ready_us` (the time from READY to the end, 10 when the stop was reached and 0 when READY never rose) for the log.
+The start-up testbench steps on the drive that holds the row's tank peak once regulated with its load, so the tank peaks higher while the IP is passive (`startup_onset_peak`). The start-up bench stops 10 us after READY has risen with soft start over, so its record ends at a time that differs by corner and condition. Its figures over the last 54 cycles are taken from the record's own end, and the deck prints `run_us` and `after_ready_us` (the time from READY to the end, 10 when the stop was reached and 0 when READY never rose) for the log.
 
 ## Cycles and averages
 
