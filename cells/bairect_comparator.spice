@@ -98,10 +98,13 @@ Xsetstop DONEB STOP SETMID GND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.
 * the top of VCTL, but STOP then still needs its 20 uA slope. STOPFAST is a
 * 5 V inverter on SENSEOFF that sets the latch directly in that case.
 Xsetfast DONEB STOPFAST SETMID GND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the NMOS, since the 5 V PMOS is the weaker device
+* While the switch conducts, SENSEOFF sits on the clamp diode about one 5 V
+* NMOS threshold up. With a 1 um NMOS the inverter tripped near that level at
+* ff_hot, and STOPFAST rose to 0.6 V on a conducting switch, so the NMOS is as
+* wide as the PMOS.
 Xstopfp STOPFAST SENSEOFF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum 5 V, SENSEOFF reaches the pin while disabled
-Xstopfn STOPFAST SENSEOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 V, SENSEOFF reaches the pin while disabled
+Xstopfn STOPFAST SENSEOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * overrides the keeper
 Xsetonsense SETMID ONSENSE GND GND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * A switch still on once its pin has fallen below the turn-on level is
