@@ -1,15 +1,17 @@
 .subckt bairect_startup VDDA GND ACP ACN VREF ACTIVE READY SOFT NB SKIP
 
 * RAIL DIVIDER
-* Units of 60 kohm (8.13 um). Taps at 21/30 of VDDA (ACTIVE rises at
+* Units of 60 kohm (60.2 um). Taps at 21/30 of VDDA (ACTIVE rises at
 * 1.29 V) and, once the top three units are shorted, 21/27 (falls at
 * 1.16 V), 14/27 (READY at 1.736 V, the middle of its window) and 9.8/27
-* (the dropout reference).
-Xstring1 GND droptap GND sky130_fd_pr__res_xhigh_po w=0.35 l=79.7 ; 9.8 units, the dropout reference
-Xstring1b droptap readytap GND sky130_fd_pr__res_xhigh_po w=0.35 l=36.8 ; 4.5 units, trimmed for the shorting device and pair
-Xstring2 readytap activetap GND sky130_fd_pr__res_xhigh_po w=0.35 l=56.9 ; 7 units
-Xstring3 activetap shortable GND sky130_fd_pr__res_xhigh_po w=0.35 l=48.8 ; 6 units
-Xstring4 shortable VDDA GND sky130_fd_pr__res_xhigh_po w=0.35 l=24.4 ; 3 units, shorted while active
+* (the dropout reference). The string is res_high_po, because a short
+* res_xhigh_po body can jump to a false model state of hundreds of volts,
+* and this string did so at ss_cold in a start from rest.
+Xstring1 GND droptap GND sky130_fd_pr__res_high_po w=0.35 l=589.3 ; 9.8 units, the dropout reference
+Xstring1b droptap readytap GND sky130_fd_pr__res_high_po w=0.35 l=271.7 ; 4.5 units, trimmed for the shorting device and pair
+Xstring2 readytap activetap GND sky130_fd_pr__res_high_po w=0.35 l=420.5 ; 7 units
+Xstring3 activetap shortable GND sky130_fd_pr__res_high_po w=0.35 l=360.5 ; 6 units
+Xstring4 shortable VDDA GND sky130_fd_pr__res_high_po w=0.35 l=179.9 ; 3 units, shorted while active
 Xshort shortable PASSIVE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HANDOVER COMPARATOR

@@ -130,7 +130,7 @@ The integrator's `skip_burst` reads 4 and 3 at tt and ss_cold with the gate (4, 
 
 ## Start-up and overdrive detector
 
-A string of 30 units of 60 kohm divides VDDA. The handover comparator compares the tap at 21/30 with VREF, so ACTIVE rises at 1.29 V. A PMOS shorts the top three units while active, which moves the tap to 21/27 and the fall to 1.16 V. A second comparator on the 14/27 tap says the rail is good above 1.736 V, the middle of the READY window (1.71 to 1.76 V). The bottom segment is 2% longer than 14 units, to take up the shorting device's resistance, and is split at 9.8/27 for the dropout reference.
+A string of 30 units of 60 kohm (res_high_po, whose model has no false high-voltage state) divides VDDA. The handover comparator compares the tap at 21/30 with VREF, so ACTIVE rises at 1.29 V. A PMOS shorts the top three units while active, which moves the tap to 21/27 and the fall to 1.16 V. A second comparator on the 14/27 tap says the rail is good above 1.736 V, the middle of the READY window (1.71 to 1.76 V). The bottom segment is 2% longer than 14 units, to take up the shorting device's resistance, and is split at 9.8/27 for the dropout reference.
 
 The handover comparator has a resistor load and drains its VREF side to VDDA, so its decision node sits at VDDA with any supply below the threshold and ACTIVE stays low from 0 V. The rail-good comparator has a PMOS mirror load instead, and its gain stage is two load units at the tail current, so it trips at balance at every corner. Its mirror collapses at low supply, which is harmless because READY also needs DONE, and DONE is low while passive.
 
@@ -138,21 +138,23 @@ A timer capacitor is held at VDDA while passive and discharged by 0.12 uA once A
 
 | Figure (detector bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ACTIVE rises at VDDA, V | 1.292 | 1.325 | 1.254 |
-| ACTIVE falls at VDDA, V | 1.167 | 1.199 | 1.135 |
-| hysteresis, mV | 125 | 126 | 119 |
-| highest ACTIVE below VDDA of 1.25 V, V | 0.031 | 0.048 | 0.200 |
-| handover delay at 1.5 V/us, us | 0.009 | 0.015 | 0.007 |
-| SOFT high, us | 7.4 | 38.2 | 5.8 |
-| VCTL from handover to the lower clamp, us | 3.6 | 2.7 | 4.0 |
-| READY rises at VDDA, V | 1.736 | 1.735 | 1.736 |
-| supply current, uA | 3.24 | 2.80 | 3.88 |
+| ACTIVE rises at VDDA, V | 1.292 | 1.325 | 1.255 |
+| ACTIVE falls at VDDA, V | 1.167 | 1.202 | 1.135 |
+| hysteresis, mV | 126 | 123 | 119 |
+| highest ACTIVE below VDDA of 1.25 V, V | 0.026 | 0.039 | 0.197 |
+| handover delay at 1.5 V/us, us | 0.014 | 0.024 | 0.011 |
+| SOFT high, us | 7.5 | 10.4 | 5.8 |
+| VCTL from handover to 0.1 V above the lower clamp, us | 0.43 | 0.51 | 0.37 |
+| READY rises at VDDA, V | 1.736 | 1.736 | 1.736 |
+| supply current, uA | 3.56 | 3.29 | 4.14 |
 
-SOFT now also follows DROPOUT. The detector bench holds ACP at a steady 1.8 V, so its pin never peaks above the dropout reference by the margin the detector needs, and at ss_cold DROPOUT kept SOFT high for 38.2 us. This is a limit of the bench's steady pin rather than of the soft-start timer, which is unchanged, but it has not been checked on its own.
+The table is from `signoff sim signoff/bairect.toml detector --corner CORNER` with the res_high_po string (cells of the passive-hold work, schematic). Against the res_xhigh_po string the levels moved by at most 3 mV, the handover delay rose by 4 to 9 ns with the longer string's capacitance, and the supply current rose by 0.3 to 0.5 uA.
+
+SOFT also follows DROPOUT. The detector bench holds ACP at a steady 1.8 V, so its pin never peaks above the dropout reference by the margin the detector needs, and DROPOUT can hold SOFT high there. At ss_cold SOFT stays high for 10.4 us against 7.5 us at tt, which was not traced.
 
 The bench loads the detector with the amplifier, its pair and divider, and the skip latch without strobes. The handover delay is now taken from the rising level measured on the slow ramp, since that level sits below 1.3 V at ff_hot.
 
-VCTL reaches the lower clamp sooner after handover than before (2.1 to 3.7 us against 5.7 to 6.7 us), because the bench holds the rail at 1.7 V, where FB is 50 mV below VREF and the adaptive tail adds its own pull to the soft-start push. With a rail rising through regulation the amplifier pulls the other way, so soft start has to be judged on the whole circuit.
+VCTL reaches the lower clamp within about 0.5 us of handover on this bench, because the bench holds the rail at 1.7 V, where FB is 50 mV below VREF and the adaptive tail adds its own pull to the soft-start push. With a rail rising through regulation the amplifier pulls the other way, so soft start has to be judged on the whole circuit.
 
 ### Lowest supply
 
