@@ -618,6 +618,38 @@ Outside CI, on this circuit, after the CI run:
 - ``make startup-onset`` (5 us drive onset, 2.6 V, 1.8 kohm) regulates at
   every corner, see ``runs/startup_onset.txt``.
 
+Findings from later runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Finding
+     - Severity
+     - Fix or state
+     - Covered by
+   * - ss_cold, 2.4 V, 0.1 mA from rest: pin coupling lifted the passive
+       switch gate 0.6 V above the rail, so the start stalled near 1.1 V.
+     - blocker
+     - PASSIVE follows the well through 200 fF; 200 um PMOS gate tie
+       (``doc/failure_passive_gate_hold.md``).
+     - Row ``startup_weak``: RESULT_WEAK_SS at ss_cold (README run).
+   * - The same start at tt sits near +50 mV for about 8 us after soft
+       start ends, because skipping stops below the skip range.
+     - major
+     - Not fixed, listed (``doc/failure_soft_start_release.md``).
+     - Row ``startup_weak``: RESULT_WEAK_TT at tt, missed, listed.
+   * - The STOPFAST inverter tripped at a conducting switch's SENSEOFF
+       level at ff_hot, so the on-resistance bench never closed the switch.
+     - major
+     - Its NMOS is as wide as its PMOS (``doc/failure_fast_stop_trip.md``).
+     - Row ``ron_path``: RESULT_RON (README run).
+
+On the cells of commit 31a62ba, ``make passive-rail`` gives 287.3, 193.6
+and 380.7 mV of margin above the handover level at tt, ss_cold and ff_hot
+against 150 (``runs/passive_rail.txt``).
+
 Findings during the first cut
 -----------------------------
 

@@ -18,7 +18,7 @@ At the pin peak the gate stood 0.6 to 0.7 V above the rail (scratch copy of the 
 - A 200 fF MIM capacitor from the well to PASSIVE, about three times the node's own load, so PASSIVE follows the well's swing (2.49 V at a 2.59 V pin peak) and the NMOS tie has drive. The weak pull-up still sets the average.
 - The PMOS tie is 200 um (was 20 um). Its PASSIVEB inverter is 8/4 um (was 1/1 um), so PASSIVEB still follows the well in active mode across the wider gate, and the PASSIVE pull-down is 16 um (was 8 um) against the capacitor's kick.
 
-With the fix the same ss_cold start hands over and reaches 1.71 V in 6.17 us, and its final offset is -25.5 mV (same command on the fixed tree). The figures of the whole run are in the README.
+With the fix the same ss_cold start hands over and reaches 1.71 V in 6.17 us, and its final offset is -25.5 mV (same command on commit 1dc14f4). The figures of the whole run, on commit 31a62ba with the fast-stop change that the wider tie made necessary (see the note on the fast stop's trip point), are in the README.
 
 ## Variants tried
 
@@ -36,4 +36,4 @@ Each is a scratch copy of the start-up run at ss_cold, 2.4 V, 0.1 mA, 14 us, tra
 | capacitor, both ties 100 um | 1.80 V | 6.6 us |
 | capacitor, PMOS tie 200 um (kept) | 1.80 V | 5.3 us |
 
-A wider NMOS tie loads PASSIVE and undoes the capacitor, so it was left at 20 um. On the rectifier testbench at tt (Gear, 0.5 ns) the kept change moved efficiency at 2.6 V and 2 mA from 75.76 to 75.64%, and at 4.5 V and 0.1 mA the rail from +11.5 to +12.0 mV and the reverse charge from 6.43 to 6.14%. The strong start at ss_cold (4.5 V, 0.1 mA) read 5.32 V on the 5 V devices against 5.35 V before.
+A wider NMOS tie loads PASSIVE and undoes the capacitor, so it was left at 20 um. On the rectifier testbench at tt (Gear, 0.5 ns, scratch copies with the cells of commit 1dc14f4) the kept change moved efficiency at 2.6 V and 2 mA from 75.76 to 75.64%, and at 4.5 V and 0.1 mA the rail from +11.5 to +12.0 mV and the reverse charge from 6.43 to 6.14%. The strong start at ss_cold (4.5 V, 0.1 mA) read 5.32 V on the 5 V devices against 5.35 V before.

@@ -65,39 +65,28 @@ The clamp diode's enable switch sits under a 5 V cascode with its gate on VDDA i
 
 ## Results
 
-Comparator and ron bench figures are from the schematic. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse. The comparator figures below are from `signoff sim signoff/bairect.toml comparator --samples 0` on this branch, with the cascoded clamp switch (cells of commit 1e14e7a, unchanged since). The on-resistance is from the whole run of the tree before it, which the change does not touch.
+Comparator and ron bench figures are from the schematic. The comparator bench runs the core on the coil fixture at a 2.0 V drive with the rail held at 1.8 V and VCTL stepping from 0 to 1.8 V, then with VCTL at 1.45 V at a drive scaled so that the tank peaks at 4.5 V, for the shortest pulse. The figures below are from `signoff sim signoff/bairect.toml comparator ron --corner CORNER` on the cells of commit 31a62ba.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | path on-resistance (ohm) | 12.08 | 11.21 | 12.56 |
-| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.7 / 77.2 / 32.7 / 33.2 | 116.1 / 100.3 / 48.0 / 37.7 | 113.8 / 62.1 / 26.9 / 28.6 |
-| minimum turn-off threshold (mV) | 52 | 61 | 57 |
-| turn-off delay at 6 mV/ns (ns) | 3.44 | 2.82 | 2.88 |
-| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.217 | 0.178 | 0.113 |
-| turn-on overshoot, VCTL = 1.45 V (V) | 0.442 | 0.505 | 0.341 |
-| shortest pulse, VCTL = 1.45 V (pC) | 40.7 | 62.3 | 29.9 |
-| well margin (mV) | -672 | -638 | -675 |
-| VDDA current, VCTL = 0, per side (uA) | 40.5 | 37.7 | 46.0 |
-| strobe lead before the gate closes, peak 2.2 V / 4.5 V (ns) | 5.25 / 3.45 | 4.35 / 3.42 | 4.77 / 3.83 |
-| highest voltage across a 1.8 V device (V) | 2.20 | 2.19 | 2.17 |
-| highest voltage across a 5 V device (V) | 5.16 | 5.25 | 5.03 |
+| charge per pulse, VCTL = 0 / 1.0 / 1.4 / 1.8 V (pC) | 117.7 / 78.5 / 35.4 / 31.6 | 116.2 / 101.2 / 51.7 / 35.9 | 116.3 / 63.7 / 24.5 / 27.8 |
+| minimum turn-off threshold (mV) | 52 | 60 | 47 |
+| turn-off delay at 6 mV/ns (ns) | 3.39 | 3.06 | 3.01 |
+| pin above rail when the gate reaches 0.9 V, peak 2.2 V (V) | 0.228 | 0.173 | 0.119 |
+| turn-on overshoot, VCTL = 1.45 V (V) | 0.416 | 0.535 | 0.282 |
+| shortest pulse, VCTL = 1.45 V (pC) | 42.7 | 63.4 | 30.6 |
+| well margin (mV) | -653 | -657 | -654 |
+| VDDA current, VCTL = 0, per side (uA) | 40.5 | 37.7 | 46.5 |
+| strobe lead before the gate closes, peak 2.2 V / 4.5 V (ns) | 4.97 / 3.71 | 4.56 / 3.20 | 4.84 / 3.56 |
+| highest voltage across a 1.8 V device (V) | 2.21 | 2.19 | 2.19 |
+| highest voltage across a 5 V device (V) | 5.05 | 5.32 | 5.00 |
 
-Against the tree before the clamp change (3.27, 2.77 and 2.79 ns of turn-off delay, 0.434, 0.514 and 0.321 V of overshoot, 42.2, 63.0 and 31.0 pC) the figures move by at most 0.17 ns, 0.02 V and 1.5 pC, within what the bench's 0.8 ns step moves between near-identical circuits. The pin above the rail at the close moved further (0.185, 0.226 and 0.155 V before), and at ff_hot `turnon_early` keeps 0.113 V.
+Against the cells before the passive-hold change (commit 58a286b) the shortest pulse moved from 40.7, 62.3 and 29.9 pC to 42.7, 63.4 and 30.6 pC, and the turn-off delay from 3.44, 2.82 and 2.88 ns to 3.39, 3.06 and 3.01 ns. The wider PMOS gate tie adds its drain to the switch gate, and the STOPFAST inverter now trips lower (see the note on the fast stop's trip point).
 
 The VDDA current per side is half of the bench's VDDA current, which includes the 10 uA bias input of each side.
 
-The whole circuit (rectifier bench, schematic, this branch) gives:
-
-| Corner, condition | Rail (mV) | Highest rail (V) | Efficiency (%) | Reverse (%) | Quiescent (uA) | Well margin (mV) |
-|---|---|---|---|---|---|---|
-| tt, 2.6 V, 2 mA | +31.6 | 1.901 | 74.0 | 0 | 108.6 | -570 |
-| ss_cold, 2.6 V, 2 mA | +45.7 | 1.881 | 74.9 | 0 | 104.0 | -626 |
-| tt, 4.5 V, 0.1 mA | +48.5 | 2.029 | | 0.96 | 94.5 | -608 |
-| ss_cold, 4.5 V, 0.1 mA | +60.5 | 2.060 | | 0.66 | 87.7 | -621 |
-
-None of these runs settled to the 0.5% leveler spread (0.58 to 6.7%).
-
-With the cascoded clamp switch, `signoff sim signoff/bairect.toml rectifier --corner tt --samples 0` gives at 2.6 V and 2 mA a rail of +14.0 mV, a highest rail of 1.893 V, 73.5% efficiency (73.7% in the whole run of the tree before), no reverse charge, 106.9 uA of quiescent current and a well margin of -565 mV. At 4.5 V and 2 mA it gives +4.4 mV, 2.017 V, 67.9%, 0.13% reverse, 103.1 uA and -634 mV (-627 mV in the whole run).
+The whole-circuit figures (rectifier testbench) are in the README's results, from its clean-clone CI run.
 
 ## Device stress
 
@@ -119,7 +108,7 @@ In the strong start (`signoff sim signoff/bairect.toml startup --at tank_peak=4.
 | Patch | Row | Effect |
 |---|---|---|
 | `pintie_phase` | `comparator_well_margin` | the pin-side tie follows BELOW instead of ABOVE, so it ties the well to a pin below the rail. Not judged while the row fails on the clean design |
-| `anticipation_tap` | `turnon_early` | the turn-on detector's tap resistor is ten times its length, so the switch closes before the crossing. With it the comparator bench reads -0.010 V at tt and -0.189 V at ff_hot, against 0.217 and 0.113 V without. At ss_cold it still reads +0.089 V (0.178 V without), so the catch rests on tt and ff_hot |
+| `anticipation_tap` | `turnon_early` | the turn-on detector's tap resistor is ten times its length, so the switch closes before the crossing. With it the comparator bench reads -0.186 V at ff_hot, against 0.119 V without, so the catch rests on ff_hot alone. At tt and ss_cold it reads +0.020 and +0.100 V (0.228 and 0.173 V without), cells of commit 31a62ba |
 
 ## Open issues
 
