@@ -101,7 +101,7 @@ The comparator bench's rerun costs about 30 CPU-seconds a corner (77 against 44 
 
 The 5 V devices stay below 5.5 V on the comparator bench (5.03 to 5.25 V, across the tank pins or from the switch gate to the driver, near 315 ns while the tank rings up past its 4.5 V peak). The 1.8 V logic does not stay below 1.95 V, because stack and latch nodes are kicked a few hundred mV outside the rails on fast edges (see the note on device stress).
 
-In the strong start (`signoff sim signoff/bairect.toml startup --at tank_peak=4.5 --at load_current=1e-4 --samples 0`) the 5 V devices reach 5.28, 5.39 and 5.46 V at ss_cold, tt and ff_hot, across the tank pins while the tank overshoots at onset (`startup_onset_peak`, 5.27 to 5.45 V), which leaves 40 mV to the rating at ff_hot. The 1.8 V figure reads 3.69, 4.27 and 4.76 V, set by isolated stack nodes of the skip latch that jump at the bench's 2 ns step, and the rail itself reaches 2.03 V at ss_cold and 1.95 V at tt. These runs took 353, 575 and 340 CPU-seconds with the post.
+The start at the 4.5 V, 0.1 mA drive (`signoff sim signoff/bairect.toml startup --at tank_peak=4.5 --at load_current=1e-4 --at ready_load=0 --samples 0`, schematic, cells of commit 12f7ecb) takes the 5 V devices to 5.31, 5.24 and 4.97 V at ss_cold, tt and ff_hot. The figure is set by the tank's overshoot at onset (`startup_onset_peak`, 5.31, 5.23 and 4.97 V), which leaves 0.19 V to the rating at ss_cold. At the 4.5 V, 2 mA drive with the load off until READY, the tank rings past 5.5 V across the pins at onset, which fails the 5 V rating. The 1.8 V figure reads 2.32, 3.62 and 3.68 V, in the comparators' 1.8 V logic (`xsetstop` at ss_cold, `xonbn2` at tt and ff_hot), and was not traced on these cells. The rail itself reaches 1.93 V at ss_cold and 1.83 V at tt. These runs took 470, 358 and 399 CPU-seconds with the post.
 
 ## Planted faults
 
@@ -113,7 +113,7 @@ In the strong start (`signoff sim signoff/bairect.toml startup --at tank_peak=4.
 ## Open issues
 
 - The pin-side tie is released with the pin about 0.6 V below the rail at the fastest falling edge, and on the rising edge the well sags about 0.2 V below the rail while the pin is 0.4 V above it (see the note on the tie release).
-- The 1.8 V logic sees 2.17 to 2.20 V between its nodes on fast edges, and the strong start reads more at its 2 ns step (see the note on device stress).
+- The 1.8 V logic sees 2.17 to 2.20 V between its nodes on fast edges, and the start at the 4.5 V, 0.1 mA drive reads more at its 2 ns step (see the note on device stress).
 - Turn-on is late (0.34 to 0.51 V of overshoot), and the turn-off delay is 2.8 to 3.4 ns against 1.5 ns. About 2 ns of it is the turn-off detector itself (see the note on the turn-off delay).
 - The shortest pulse is 62 pC at ss_cold against 50 (see the note on the shortest pulse).
 - The detectors are still biased through the whole cycle, at 38 to 47 uA a side from VDDA.
