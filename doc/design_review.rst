@@ -634,34 +634,33 @@ Findings from later runs
      - blocker
      - PASSIVE follows the well through 200 fF, with a 200 um PMOS gate
        tie (note "Passive start stalled at ss_cold in the weakest field").
-     - Row ``startup_weak``: -18.9 mV at ss_cold, met (schematic, signoff sim of
-       commit 12f7ecb).
+     - Row ``startup_weak``: -18.9 mV at ss_cold, met (schematic,
+       signoff sim of commit 12f7ecb).
    * - The same start at tt sits near +50 mV for about 8 us after soft
        start ends, because skipping stops below the skip range.
      - major
      - Not fixed, listed (note "Rail high after soft start in the weakest
        field").
-     - Row ``startup_weak``: +52.8 mV at tt, missed, listed (schematic, signoff sim
-       of commit 12f7ecb).
+     - Row ``startup_weak``: +52.8 mV at tt, missed, listed (schematic,
+       signoff sim of commit 12f7ecb).
    * - The STOPFAST inverter tripped at a conducting switch's SENSEOFF
        level at ff_hot, so the on-resistance bench never closed the switch.
      - major
      - Its NMOS is as wide as its PMOS (note "Fast stop tripped on a
        conducting switch at ff_hot").
-     - Row ``ron_path``: 12.56 ohm at ff_hot, met (schematic, signoff sim of commit
-       12f7ecb).
+     - Row ``ron_path``: 12.56 ohm at ff_hot, met (schematic, signoff
+       sim of commit 12f7ecb).
    * - The res_xhigh_po handover string jumped to a false model state of
        hundreds of volts at ss_cold, so the weak start collapsed.
      - blocker
      - String of res_high_po (note "Detector string fell into a false
        model state at ss_cold").
      - Row ``startup_weak`` at ss_cold, as above.
-   * - The 5 V figure at onset was read as holding in every field. At the
-       4.5 V, 2 mA drive with the load off until READY, the tank rings past
-       5.5 V across the pins.
+   * - The 5 V figure at onset holds only at the 4.5 V, 0.1 mA drive. At
+       2 mA with the load off until READY, the tank rings past 5.5 V.
      - major
-     - Not fixed. The power-stage note states it and names the drive.
-     - No row. The start-up testbench has no such condition.
+     - Not fixed, stated in the power-stage note.
+     - No row, listed as ``stress_5v_onset_2ma``.
 
 On the cells of commit 31a62ba, ``make passive-rail`` gives 287.3, 193.6
 and 380.7 mV of margin above the handover level at tt, ss_cold and ff_hot
